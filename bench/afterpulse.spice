@@ -1,0 +1,20 @@
+afterpulse: photons at the lowest quench resistance
+* ---------------------------------------------------------------------------
+* afterpulse.spice   quench code 127, release kick
+* ---------------------------------------------------------------------------
+.include $ROOT/spice/nwr_top.spice
+.include $ROOT/bench/snspd.spice
+.include $ROOT/bench/fixture.spice
+.option method=gear reltol=1e-4
+
+vsup  vdd_in      0 {vdd}
+vsupb vdd_bias_in 0 {vdd_bias}
+
+* three photons, 50 ns apart, all quench bits on
+vtrig trig 0 pulse(0 1 100n 20p 20p 60p 50n 3)
+xb vdd_in vdd_bias_in trig count snspd readout_fixture bias=20 quench=127 miller=1 holdoff=2
+
+.csparam tstop=360n
+.csparam tmax=50p
+.include $ROOT/bench/record.spice
+.end

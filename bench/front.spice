@@ -1,0 +1,78 @@
+front end pulse and noise
+* ---------------------------------------------------------------------------
+* front.spice   vamp pulse, crossing slope and noise
+* ---------------------------------------------------------------------------
+
+* supplies and bias lines
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 1
+csupply vdd 0 1n
+ibpc vbpc 0 1u
+xdp vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
+xrpc vbp vbpc 0 rppd w=0.5e-6 l=590e-6 b=0 m=1
+ibnc vdd vbnc 1u
+xrnc vbnc vbn 0 rppd w=0.5e-6 l=400e-6 b=0 m=1
+xdn vbn vbn 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
+vset vset 0 0.35 ac 0
+vsetamp vset_amp 0 0.35
+
+* nominal miller code 1
+vcode1 code1 0 0
+vcode0 code0 0 {vdd}
+rcode1 code1 miller1 1k
+rcode0 code0 miller0 1k
+
+* pulse copy: node stand-in, 67 mV through 6.7 kohm into 220 fF
+vphoton photon 0 pwl(0 0 2u 0 2.0015u 67m 2.0045u 67m 2.0055u 0)
+rphoton photon snspd 6.7k
+csnspd snspd 0 220f
+xamp vdd 0 vbp vbpc vbnc snspd vservo vset_amp vamp nwr_amp
+xservo vdd 0 vbp vbn vamp vset miller1 miller0 vservo nwr_servo
+ccomp vamp 0 10f
+
+* noise copy: quench open, node on its 20 kohm load
+xload2 snspd2 0 0 rhigh w=0.5e-6 l=6.07e-6 b=0 m=1
+csnspd2 snspd2 0 220f
+xamp2 vdd 0 vbp vbpc vbnc snspd2 vservo2 vset_amp vamp2 nwr_amp
+xservo2 vdd 0 vbp vbn vamp2 vset miller1 miller0 vservo2 nwr_servo
+ccomp2 vamp2 0 10f
+
+* rhigh noise check: 20 kohm on 220 fF alone must give kT/C
+xcheck check 0 0 rhigh w=0.5e-6 l=6.07e-6 b=0 m=1
+ccheck check 0 220f
+
+.option method=gear reltol=1e-4 itl1=500
+.control
+set num_threads=1
+noise v(vamp2) vset dec 20 1k 10g
+setplot noise2
+let noise_mv = sqrt(onoise_total)*1e3
+echo "noise_mv = $&noise_mv"
+
+noise v(check) vset dec 20 1k 10g
+setplot noise4
+let kelvin = 273.15+27
+let rhigh_noise_ratio = sqrt(onoise_total)/sqrt(1.380649e-23*kelvin/220e-15)
+echo "rhigh_noise_ratio = $&rhigh_noise_ratio"
+
+tran 5p 2.03u 1.99u
+meas tran vamp_base avg v(vamp) from=1.99u to=2u
+meas tran vamp_min min v(vamp) from=2u to=2.03u
+let level = vamp_base-0.07
+meas tran t_cross when v(vamp)=$&level fall=1 from=2u
+let t_before = t_cross-10p
+let t_after = t_cross+10p
+meas tran v_before find v(vamp) at=$&t_before
+meas tran v_after find v(vamp) at=$&t_after
+let slope = (v_after-v_before)/20p
+let vamp_base_mv = vamp_base*1e3
+let vamp_min_mv = vamp_min*1e3
+let pulse_mv = vamp_base_mv-vamp_min_mv
+let slope_v_per_ns = -slope*1e-9
+echo "vamp_base_mv = $&vamp_base_mv"
+echo "vamp_min_mv = $&vamp_min_mv"
+echo "pulse_mv = $&pulse_mv"
+echo "slope_v_per_ns = $&slope_v_per_ns"
+
+.endc
+.end

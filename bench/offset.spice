@@ -1,0 +1,68 @@
+comparator offset and hysteresis
+* ---------------------------------------------------------------------------
+* offset.spice   comparator trip points, offset and delay
+* ---------------------------------------------------------------------------
+
+.option method=gear reltol=1e-4
+
+* ---------------------------------------------------------------------------
+* Supply and bias
+* ---------------------------------------------------------------------------
+vsupply  supply  0     {vdd}
+rsupply  supply  vdd   1
+csupply  vdd     0     1n
+
+vbias    bias    0     {vdd}
+
+* bench reference units: 1 uA through kit diodes, 1 Gohm source resistance
+ibp      vbp     0     1u
+rbp      vbp     0     1g
+xbp      vbp     vbp   bias  bias   sg13_lv_pmos w=2u l=2u ng=1 m=1
+ibpc     vbpc    0     1u
+rbpc     vbpc    0     1g
+xbpc     vbpc    vbpc  bias  bias   sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+
+* ---------------------------------------------------------------------------
+* Inputs
+* ---------------------------------------------------------------------------
+* a slow triangle through vthr for the trip points, then a 150 mV step at
+* 0.2 V/ns for the delay
+vlevel   level   0     0.28
+rlevel   level   vthr  1k
+vsweep   sweep   0     pwl(0 0.35 0.5u 0.35 2.5u 0.21 4.5u 0.35 5u 0.35 5.00075u 0.2 5.02u 0.2 5.0215u 0.35)
+rsweep   sweep   vamp  1k
+
+* ---------------------------------------------------------------------------
+* Comparator and its latch load
+* ---------------------------------------------------------------------------
+x1       vdd 0 vbp vbpc vamp vthr det  nwr_comp
+xload1   0   det   0   0   sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xload2   vdd det   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+
+.control
+set num_threads=1
+save v(vamp) v(vthr) v(det) v(vdd) v(sweep) vsupply#branch
+tran 1n 5.04u
+
+let half = 0.5*v(vdd)[0]
+meas tran vfall find v(vamp) when v(det)=$&half rise=1
+meas tran vrise find v(vamp) when v(det)=$&half fall=1
+meas tran vref  find v(vthr) at=1u
+let offset_mv = 1000*((vfall + vrise)/2 - vref)
+let hyst_mv   = 1000*(vrise - vfall)
+echo "offset_mv = $&offset_mv"
+echo "hyst_mv = $&hyst_mv"
+
+* idle current with det low
+meas tran iidle avg i(vsupply) from=0.3u to=0.45u
+let idd_ua = -1e6*iidle
+echo "idd_ua = $&idd_ua"
+
+* delay from the vthr crossing to det
+let cross = vref
+meas tran tcross when v(sweep)=$&cross fall=1 from=4.9u
+meas tran tdet   when v(det)=$&half rise=1 from=4.9u
+let delay_ns = 1e9*(tdet - tcross)
+echo "delay_ns = $&delay_ns"
+.endc
+.end

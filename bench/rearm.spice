@@ -1,0 +1,20 @@
+rearm: a second photon 40 ns after the first
+* ---------------------------------------------------------------------------
+* rearm.spice   two photons 40 ns apart
+* ---------------------------------------------------------------------------
+.include $ROOT/spice/nwr_top.spice
+.include $ROOT/bench/snspd.spice
+.include $ROOT/bench/fixture.spice
+.option method=gear reltol=1e-4
+
+vsup  vdd_in      0 {vdd}
+vsupb vdd_bias_in 0 {vdd_bias}
+
+* two photons, the second 40 ns after the first
+vtrig trig 0 pulse(0 1 100n 20p 20p 60p 40n 2)
+xb vdd_in vdd_bias_in trig count snspd readout_fixture bias=20 quench=32 miller=1 holdoff=2
+
+.csparam tstop=260n
+.csparam tmax=50p
+.include $ROOT/bench/record.spice
+.end

@@ -1,0 +1,32 @@
+* ---------------------------------------------------------------------------
+* snspd.spice   electrothermal nanowire for the benches
+* ---------------------------------------------------------------------------
+* Bench code, not part of the macro. A photon is a pulse of 1 V on trig.
+
+.subckt snspd pin trig vss lk=50n rhot=10k icrit=22u iheal=2u theal=100p
++ tset=3p tsnap=5p hmin=0.01
+
+* pad and bond wire
+cpad  pin vss 100f
+lbond pin a   1n
+
+* kinetic inductance and hotspot
+lkin  a   b   {lk}
+vwire b   c   0
+bhot  c   vss v = {rhot} * v(h) * i(vwire)
+
+* hotspot state h, from 0 (superconducting) to 1 (resistive)
+* The switching terms are smooth steps, because hard ones stall the time step.
+ch    h   vss 1p
+bstate vss h i = 1p * (
++   v(held) * (1 - v(h)) / {tset}
++ - (1 - v(held)) * v(h) * ( v(warm) / {theal} + (1 - v(warm)) / {tsnap} ) )
+bwarm warm vss v = 0.5 * (1 + tanh((v(h) - {hmin}) / 1m))
+bover over vss v = 0.5 * (1 + tanh((abs(i(vwire)) - {iheal}) / 20n))
+bheld held vss v = max(max(0.5 * (1 + tanh((v(trig) - 0.5) / 50m)),
++                          0.5 * (1 + tanh((abs(i(vwire)) - {icrit}) / 50n))),
++                      v(warm) * v(over))
+rwarm warm vss 1g
+rover over vss 1g
+rheld held vss 1g
+.ends snspd

@@ -1,0 +1,30 @@
+startup: supply ramp, a photon during the hold, then the first armed photon
+* ---------------------------------------------------------------------------
+* startup.spice   power-on hold, servo settling and first count
+* ---------------------------------------------------------------------------
+* The first photon arrives while rdy is still low and must neither be
+* counted nor latch the wire; the second, after the hold, is counted once.
+.include $ROOT/spice/nwr_top.spice
+.include $ROOT/bench/snspd.spice
+.include $ROOT/bench/fixture.spice
+.option method=gear reltol=1e-4
+
+.param tramp=1u miller=1 tarmed=250u
+
+vsup  vdd_in      0 pwl(0 0 {tramp} {vdd})
+vsupb vdd_bias_in 0 pwl(0 0 {tramp} {vdd_bias})
+
+vtrig trig 0 pwl(0 0 {0.6 * tramp + 2u} 0 {0.6 * tramp + 2u + 20p} 1 {0.6 * tramp + 2.08u} 1
++ {0.6 * tramp + 2.08u + 20p} 0 {tarmed} 0 {tarmed + 20p} 1 {tarmed + 80p} 1 {tarmed + 100p} 0)
+xb vdd_in vdd_bias_in trig count snspd readout_fixture bias=20 quench=32 miller={miller} holdoff=2
+
+.csparam tramp={tramp}
+.csparam tstop={tarmed + 150n}
+.csparam tmax=20n
+.include $ROOT/bench/record.spice
+.control
+meas tran vamp_ramp_end find v(xb.xdut.vamp) at=$&tramp
+let vamp_ramp_end_mv = vamp_ramp_end * 1e3
+echo "vamp_ramp_end_mv = $&vamp_ramp_end_mv"
+.endc
+.end

@@ -1,0 +1,256 @@
+# ---------------------------------------------------------------------------
+# test_measure.py   measurement code on signals with known answers
+# ---------------------------------------------------------------------------
+import cmath
+import math
+
+import pytest
+
+from nwr import loop, noise, photons, pulses
+from nwr.waves import WaveError, read_table
+
+
+def train(edges_up, edges_down, stop, step=0.01e-9, level=1.2, rise=0.1e-9):
+    """A clean pulse train sampled every step, with linear edges."""
+    times, values = [], []
+    time = 0.0
+    while time <= stop:
+        value = 0.0
+        for up, down in zip(edges_up, edges_down):
+            if up <= time < down:
+                value = min(1.0, (time - up) / rise)
+            elif down <= time < down + rise:
+                value = max(value, 1.0 - (time - down) / rise)
+        times.append(time)
+        values.append(level * value)
+        time += step
+    return times, values
+
+
+# edges and counts
+
+def test_rising_edges_counts_and_places():
+    times, values = train([1e-9, 5e-9, 9e-9], [2e-9, 6e-9, 10e-9], 12e-9)
+    edges = pulses.rising_edges(times, values, 0.84, 0.36)
+    assert len(edges) == 3
+    assert edges[1] == pytest.approx(5.05e-9, abs=0.02e-9)
+
+
+def test_falling_edges_are_not_rising_edges():
+    times, values = train([1e-9], [4e-9], 6e-9)
+    assert pulses.rising_edges(times, values, 0.84, 0.36)[0] == pytest.approx(1.05e-9, abs=0.02e-9)
+    assert pulses.falling_edges(times, values, 0.84, 0.36)[0] == pytest.approx(4.05e-9, abs=0.02e-9)
+
+
+def test_ringing_inside_the_band_counts_once():
+    times = [index * 1e-10 for index in range(200)]
+    values = [0.0] * 20 + [1.2] * 30 + [0.6, 0.9, 0.5, 1.0] * 10 + [1.2] * 110
+    assert len(pulses.rising_edges(times, values, 0.84, 0.36)) == 1
+
+
+def test_edges_reject_bad_input():
+    with pytest.raises(ValueError):
+        pulses.rising_edges([0, 1], [0], 0.8, 0.4)
+    with pytest.raises(ValueError):
+        pulses.rising_edges([0, 1, 2], [0, 1, 0], 0.4, 0.8)
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    assert pulses.value_at([0, 1, 2], [0, 10, 30], 1.5) == pytest.approx(20)
+    with pytest.raises(ValueError):
+        pulses.value_at([0, 1, 2], [0, 10, 30], 3)
+
+
+# jitter
+
+def test_jitter_is_noise_over_slope():
+    assert noise.rms_jitter(3e-3, 0.2e9) == pytest.approx(15e-12)
+    assert noise.rms_jitter(3e-3, -0.2e9) == pytest.approx(15e-12)
+
+
+def test_jitter_rejects_bad_input():
+    with pytest.raises(ValueError):
+        noise.rms_jitter(-1e-3, 1e9)
+    with pytest.raises(ValueError):
+        noise.rms_jitter(1e-3, 0)
+
+
+# loops
+
+def two_pole_loop(gain, first, second, frequencies):
+    return [gain / ((1 + 1j * f / first) * (1 + 1j * f / second)) for f in frequencies]
+
+
+def sweep(start, stop, points=2000):
+    ratio = (stop / start) ** (1 / (points - 1))
+    return [start * ratio ** index for index in range(points)]
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequencies = sweep(1, 1e9)
+    gain, first, second = 1000.0, 100.0, 1e5
+    margin, crossover = loop.phase_margin(frequencies, two_pole_loop(gain, first, second, frequencies))
+    # the exact crossing of |T| = 1
+    f = crossover
+    assert abs(two_pole_loop(gain, first, second, [f])[0]) == pytest.approx(1, rel=0.01)
+    expected = 180 - math.degrees(math.atan(f / first)) - math.degrees(math.atan(f / second))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert 40 < margin < 60
+
+
+def test_phase_margin_refuses_an_inverted_loop():
+    frequencies = sweep(1, 1e9)
+    inverted = [-value for value in two_pole_loop(1000, 100, 1e6, frequencies)]
+    with pytest.raises(ValueError):
+        loop.phase_margin(frequencies, inverted)
+
+
+def test_phase_margin_needs_a_crossing():
+    frequencies = sweep(1, 1e3)
+    with pytest.raises(ValueError):
+        loop.phase_margin(frequencies, two_pole_loop(1e6, 100, 1e6, frequencies))
+
+
+@pytest.mark.parametrize("q", [0.5, 0.7, 2.0, 5.0])
+def test_pole_pair_q(q):
+    natural = 9e6
+    frequencies = sweep(1e4, 1e9)
+    response = [1 / (1 - (f / natural) ** 2 + 1j * f / (natural * q)) for f in frequencies]
+    found, where = loop.pole_pair_q(frequencies, response)
+    assert found == pytest.approx(q, rel=0.02)
+    assert where == pytest.approx(natural, rel=0.02)
+
+
+# photon trains
+
+def photon_table(count_up, count_down, photon_times, stop=400e-9, wire_after=10e-6, state_after=0.0):
+    step = 0.05e-9
+    table = {name: [] for name in ("time", "trig", "count", "vdd", "h", "wire", "snspd", "vamp", "blank")}
+    time = 0.0
+    while time <= stop:
+        trig = 1.0 if any(p <= time < p + 0.1e-9 for p in photon_times) else 0.0
+        count = 1.2 if any(u <= time < d for u, d in zip(count_up, count_down)) else 0.0
+        blank = 1.2 if any(u <= time < d + 8e-9 for u, d in zip(count_up, count_down)) else 0.0
+        node = 0.06 if any(p <= time < p + 2e-9 for p in photon_times) else 0.0
+        table["time"].append(time)
+        table["trig"].append(trig)
+        table["count"].append(count)
+        table["vdd"].append(1.2)
+        table["h"].append(state_after if time > photon_times[-1] + 50e-9 else 0.0)
+        table["wire"].append(wire_after if time > photon_times[0] + 30e-9 else 10e-6)
+        table["snspd"].append(node)
+        table["vamp"].append(0.35 - (0.2 if count > 0 else 0.0))
+        table["blank"].append(blank)
+        time += step
+    return table
+
+
+def test_photon_counts_delay_and_no_latch():
+    photon_times = [100e-9, 150e-9]
+    table = photon_table([101.8e-9, 151.8e-9], [121.8e-9, 171.8e-9], photon_times)
+    values = photons.figures(table)
+    assert values["counts"] == 2
+    assert values["extra_counts"] == 0
+    assert values["latched"] == 0
+    assert values["delay_ns"] == pytest.approx(1.8, abs=0.06)
+
+
+def test_an_extra_pulse_is_counted():
+    photon_times = [100e-9, 150e-9]
+    table = photon_table([101.8e-9, 130e-9, 151.8e-9], [121.8e-9, 131e-9, 171.8e-9], photon_times)
+    values = photons.figures(table)
+    assert values["counts"] == 3
+    assert values["extra_counts"] == 1
+
+
+@pytest.mark.parametrize("wire_after, state_after", [(6.7e-6, 0.0), (10e-6, 1.0)])
+def test_latch_is_seen_by_current_or_state(wire_after, state_after):
+    photon_times = [100e-9, 150e-9]
+    table = photon_table([101.8e-9, 151.8e-9], [121.8e-9, 171.8e-9], photon_times,
+                         wire_after=wire_after, state_after=state_after)
+    assert photons.figures(table)["latched"] == 1
+
+
+def test_worst_delay_in_both_orders():
+    photon_times = [100e-9, 150e-9]
+    slow_second = photons.figures(photon_table([101.8e-9, 153e-9], [121.8e-9, 173e-9], photon_times))
+    slow_first = photons.figures(photon_table([103e-9, 151.8e-9], [123e-9, 171.8e-9], photon_times))
+    assert slow_second["delay_max_ns"] == pytest.approx(3.0, abs=0.06)
+    assert slow_first["delay_max_ns"] == pytest.approx(3.0, abs=0.06)
+    assert slow_first["delay_ns"] == pytest.approx(3.0, abs=0.06)
+    assert slow_second["delay_ns"] == pytest.approx(1.8, abs=0.06)
+
+
+def test_record_too_short_for_the_latch_check():
+    table = photon_table([101.8e-9], [121.8e-9], [100e-9], stop=150e-9)
+    with pytest.raises(WaveError):
+        photons.figures(table)
+
+
+def test_no_photon_fails():
+    table = photon_table([101.8e-9], [121.8e-9], [100e-9])
+    table["trig"] = [0.0] * len(table["trig"])
+    with pytest.raises(WaveError):
+        photons.figures(table)
+
+
+# tables
+
+def test_read_table(tmp_path):
+    path = tmp_path / "t.dat"
+    path.write_text(" time  a\n 0 1\n 1e-9 2\n 2e-9 3\n")
+    assert read_table(path)["a"] == [1, 2, 3]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time a\n 0 1\n",
+    " time a\n 0 1\n 1 2 3\n 2 3\n",
+    " time a\n 0 1\n 1 x\n 2 3\n",
+    " time a\n 0 1\n 1 nan\n 2 3\n",
+    " time a\n 1 1\n 0 2\n 2 3\n",
+])
+def test_garbled_tables_fail(tmp_path, text):
+    path = tmp_path / "t.dat"
+    path.write_text(text)
+    with pytest.raises(WaveError):
+        read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(WaveError):
+        read_table(tmp_path / "none.dat")
+
+
+def test_main_fails_on_a_missing_table(tmp_path, capsys):
+    assert photons.main(["photons", str(tmp_path / "none.dat")]) == 1
+
+
+# jitter from a bench log
+
+def test_jitter_from_log(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("noise_mv = 2.0\nother = 5\nslope_v_per_ns = 0.25\n")
+    assert noise.main(["jitter", str(log)]) == 0
+    assert capsys.readouterr().out.strip() == "rms_ps = 8"
+
+
+@pytest.mark.parametrize("text", [
+    "noise_mv = 2.0\n",
+    "noise_mv = 2.0\nslope_v_per_ns = x\n",
+    "noise_mv = 2.0\nslope_v_per_ns = 0.2\nslope_v_per_ns = 0.3\n",
+    "noise_mv = nan\nslope_v_per_ns = 0.2\n",
+    "noise_mv = 2.0\nslope_v_per_ns = 0\n",
+])
+def test_jitter_log_garbled(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    assert noise.main(["jitter", str(log)]) == 1
+
+
+def test_startup_split_at_the_last_photon():
+    photon_times = [100e-9, 150e-9]
+    table = photon_table([60e-9, 151.8e-9], [61e-9, 171.8e-9], photon_times)
+    values = photons.figures(table)
+    assert values["spurious"] == 1
+    assert values["detected"] == 1
