@@ -45,9 +45,11 @@ echo "gain_db = $&gain_db"
 alter vdrive ac = 0
 alter iprobe ac = 1
 ac lin 2 20meg 300meg
-let admittance = 1/v(vamp)
-let conductance = real(admittance)[0]
-let capacitance = imag(admittance)[1]/(2*pi*300e6)
+let conductance_vec = real(1/v(vamp))
+let susceptance_vec = imag(1/v(vamp))
+meas ac conductance find conductance_vec at=20meg
+meas ac susceptance find susceptance_vec at=300meg
+let capacitance = susceptance/(2*pi*300e6)
 let pole_mhz = conductance/(2*pi*capacitance)/1e6
 let cvamp_ff = capacitance*1e15
 echo "pole_mhz = $&pole_mhz"

@@ -63,3 +63,8 @@ xdut vdd vdd_bias 0 iref snspd count
 cload count 0 50f
 xwire snspd trig 0 snspd
 .ends readout_fixture
+
+* The latch and the nanowire are bistable at the operating point, and a
+* run can settle there with q high or the hotspot open. Each bench starts
+* both idle, as rdy and a superconducting wire leave them.
+.ic v(xb.xdut.xlatch.qi)=0 v(xb.xwire.h)=0

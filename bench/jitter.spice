@@ -14,15 +14,15 @@ vsup  vdd_in      0 {vdd}
 vsupb vdd_bias_in 0 {vdd_bias}
 
 * one photon at 100 ns
-vtrig trig 0 pulse(0 1 100n 20p 20p 60p 1u 1)
+vtrig trig 0 pulse(0 1 100n 20p 20p 60p 1u 1) ac 1
 xb vdd_in vdd_bias_in trig count snspd readout_fixture bias=20 quench=32 miller=1 holdoff=2
 
 .control
 set num_threads=1
-save v(xb.xdut.vamp) v(xb.xdut.vthr)
 noise v(xb.xdut.vamp) vtrig dec 20 1k 10g
 let noise_mv = sqrt(onoise_total^2) * 1e3
 echo "noise_mv = $&noise_mv"
+save v(xb.xdut.vamp) v(xb.xdut.vthr)
 tran 10p 130n 0 20p
 let gap = v(xb.xdut.vamp) - v(xb.xdut.vthr)
 let fall = deriv(v(xb.xdut.vamp))

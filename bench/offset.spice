@@ -25,11 +25,11 @@ xbpc     vbpc    vbpc  bias  bias   sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 * ---------------------------------------------------------------------------
 * Inputs
 * ---------------------------------------------------------------------------
-* a slow triangle through vthr for the trip points, then a 150 mV step at
-* 0.2 V/ns for the delay
+* slow triangle through vthr for the trip points, then an edge falling at
+* 0.2 V/ns from the 350 mV idle level to 150 mV below vthr for the delay
 vlevel   level   0     0.28
 rlevel   level   vthr  1k
-vsweep   sweep   0     pwl(0 0.35 0.5u 0.35 2.5u 0.21 4.5u 0.35 5u 0.35 5.00075u 0.2 5.02u 0.2 5.0215u 0.35)
+vsweep   sweep   0     pwl(0 0.35 0.5u 0.35 2.5u 0.21 4.5u 0.35 5u 0.35 5.0011u 0.13 5.03u 0.13 5.0315u 0.35)
 rsweep   sweep   vamp  1k
 
 * ---------------------------------------------------------------------------

@@ -15,6 +15,7 @@ vtrig trig 0 pulse(0 1 100n 20p 20p 60p 40n 2)
 xb vdd_in vdd_bias_in trig count snspd readout_fixture bias=20 quench=32 miller=1 holdoff=2
 
 .csparam tstop=260n
+.csparam biascode=20
 .csparam tmax=50p
 .include $ROOT/bench/record.spice
 .end

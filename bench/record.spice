@@ -1,7 +1,8 @@
 * ---------------------------------------------------------------------------
 * record.spice   transient and record of the photon benches
 * ---------------------------------------------------------------------------
-* The deck sets tstop and tmax (the largest step) with .csparam;
+* The deck sets tstop, tmax (the largest step) and the bias code with
+* .csparam;
 * photon_figures.py reads photons.dat.
 .control
 set num_threads=1
@@ -18,5 +19,6 @@ let wire = i(v.xb.xwire.vwire)
 let snspd = v(snspd)
 let vamp = v(xb.xdut.vamp)
 let blank = v(xb.xdut.blank)
-wrdata photons.dat trig count vdd h wire snspd vamp blank
+let nominal = 0 * time + 0.5u * $&biascode
+wrdata photons.dat trig count vdd h wire snspd vamp blank nominal
 .endc

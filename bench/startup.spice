@@ -20,6 +20,7 @@ xb vdd_in vdd_bias_in trig count snspd readout_fixture bias=20 quench=32 miller=
 
 .csparam tramp={tramp}
 .csparam tstop={tarmed + 150n}
+.csparam biascode=20
 .csparam tmax=20n
 .include $ROOT/bench/record.spice
 .control

@@ -15,7 +15,7 @@ vsup  vdd_in      0 {vdd}
 vsupb vdd_bias_in 0 {vdd_bias}
 
 * one photon at 100 ns
-vtrig trig 0 pulse(0 1 100n 20p 20p 60p 1u 1)
+vtrig trig 0 pulse(0 1 100n 20p 20p 60p 1u 1) ac 1
 xb vdd_in vdd_bias_in trig count snspd readout_fixture bias=20 quench=32 miller=1 holdoff=2
 
 * second reference and comparator
@@ -33,16 +33,18 @@ rramp  ramp vamp2 1k
 
 .control
 set num_threads=1
-save v(xb.xdut.vamp) v(vset2) v(vthr2) v(vamp2) v(det2) v(vdd2)
 noise v(xb.xdut.vamp) vtrig dec 20 1k 10g
 let noise_mv = sqrt(onoise_total^2) * 1e3
 echo "noise_mv = $&noise_mv"
+set noise_value = "$&noise_mv"
+save v(xb.xdut.vamp) v(vset2) v(vthr2) v(vamp2) v(det2) v(vdd2)
 
-tran 10p 130n 0 20p
+tran 20p 112n 0 50p
 meas tran base find v(xb.xdut.vamp) at=99.5n
 meas tran bottom min v(xb.xdut.vamp) from=100n to=110n
 let pulse_mv = (base - bottom) * 1e3
 echo "pulse_mv = $&pulse_mv"
+set pulse_value = "$&pulse_mv"
 
 tran 2n 8u 0 5n
 let half = 0.5 * v(vdd2)[0]
@@ -56,8 +58,8 @@ let threshold_mv = (vset_now - vthr_now) * 1e3
 let offset_mv = (vthr_now - vfall) * 1e3
 let midpoint_offset_mv = (vthr_now - 0.5 * (vfall + vrise)) * 1e3
 let margin_mv = threshold_mv - abs(offset_mv)
-let noise_ratio = margin_mv / noise_mv
-let pulse_fraction = (threshold_mv + abs(offset_mv)) / pulse_mv
+let noise_ratio = margin_mv / $noise_value
+let pulse_fraction = (threshold_mv + abs(offset_mv)) / $pulse_value
 echo "threshold_mv = $&threshold_mv"
 echo "offset_mv = $&offset_mv"
 echo "midpoint_offset_mv = $&midpoint_offset_mv"

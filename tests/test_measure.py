@@ -125,7 +125,7 @@ def test_pole_pair_q(q):
 
 def photon_table(count_up, count_down, photon_times, stop=400e-9, wire_after=10e-6, state_after=0.0):
     step = 0.05e-9
-    table = {name: [] for name in ("time", "trig", "count", "vdd", "h", "wire", "snspd", "vamp", "blank")}
+    table = {name: [] for name in ("time", "trig", "count", "vdd", "h", "wire", "snspd", "vamp", "blank", "nominal")}
     time = 0.0
     while time <= stop:
         trig = 1.0 if any(p <= time < p + 0.1e-9 for p in photon_times) else 0.0
@@ -141,6 +141,7 @@ def photon_table(count_up, count_down, photon_times, stop=400e-9, wire_after=10e
         table["snspd"].append(node)
         table["vamp"].append(0.35 - (0.2 if count > 0 else 0.0))
         table["blank"].append(blank)
+        table["nominal"].append(10e-6)
         time += step
     return table
 
@@ -254,3 +255,10 @@ def test_startup_split_at_the_last_photon():
     values = photons.figures(table)
     assert values["spurious"] == 1
     assert values["detected"] == 1
+
+
+def test_a_wire_without_bias_counts_as_latched():
+    photon_times = [100e-9, 150e-9]
+    table = photon_table([101.8e-9, 151.8e-9], [121.8e-9, 171.8e-9], photon_times, wire_after=0.0)
+    table["wire"] = [0.0] * len(table["wire"])
+    assert photons.figures(table)["latched"] == 1

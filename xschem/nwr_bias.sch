@@ -4,10 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {nwr_bias   reference, bias lines, ladder, power-on hold} -400 -520 0 0 0.4 0.4 {}
+T {------------------------------------------------------------
+nwr_bias.sch   reference, bias lines, ladder and power-on hold
+------------------------------------------------------------} -400 -600 0 0 0.3 0.3 {}
 T {Reference diode is a 2x2 composite of W=2u L=2u units (W/L of one unit, four times its area).} -400 -440 0 0 0.25 0.25 {}
 T {Its cascode sits at vbpc exactly as in the DAC units, so the drain voltages match.} -400 -400 0 0 0.25 0.25 {}
-T {Wire loads assumed: none of the sensitive nets (vamp, amplifier gate, snspd, q) is in this cell.} -400 -360 0 0 0.25 0.25 {}
+T {The other lines use series stacks of the same units, so every stack sits at the density of one unit.} -400 -360 0 0 0.25 0.25 {}
+T {The timer is held empty while iref sits below about 0.4 V, as it does while the supply is too low to carry the reference.} -400 -320 0 0 0.25 0.25 {}
+T {A slow supply ramp therefore does not use up the hold time.} -400 -280 0 0 0.25 0.25 {}
+T {Wire loads assumed: none of the sensitive nets (vamp, amplifier gate, snspd, q) is in this cell.} -400 -240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MR1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l1 lab=rmid}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l2 lab=vbp}
@@ -48,140 +53,196 @@ C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RREF w=0.5e-6 l=4e-6 model=rppd body=vss 
 C {devices/lab_pin.sym} 0 370 0 0 {name=l25 lab=iref}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l26 lab=vbp}
 T {about 2k, names vbp apart from iref} 60 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MPN l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l27 lab=vbn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MPN1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 430 0 0 {name=l27 lab=pn1}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l28 lab=vbp}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l30 lab=vdd}
-T {0.5 uA feed} 460 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MND l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 370 0 0 {name=l31 lab=vbn}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l32 lab=vbn}
-C {devices/lab_pin.sym} 820 430 0 0 {name=l33 lab=vss}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l34 lab=vss}
-T {half current at double L, same density as a unit} 860 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MNPC l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l35 lab=vbpc}
+T {0.5 uA feed, two units in series} 460 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MPN2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 430 0 0 {name=l31 lab=vbn}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l32 lab=vbp}
+C {devices/lab_pin.sym} 820 370 0 0 {name=l33 lab=pn1}
+C {devices/lab_pin.sym} 820 400 0 0 {name=l34 lab=vdd}
+T {0.5 uA feed, no cascode, so vbn never waits for vbpc} 860 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MND1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l35 lab=nd1}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l36 lab=vbn}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l38 lab=vss}
-T {0.25 uA feed} 1260 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MPC1 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 430 0 0 {name=l39 lab=pcmid}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l40 lab=pcmid}
-C {devices/lab_pin.sym} 1620 370 0 0 {name=l41 lab=vdd}
-C {devices/lab_pin.sym} 1620 400 0 0 {name=l42 lab=vdd}
-T {unit density at 0.25 uA} 1660 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MPC2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 430 0 0 {name=l43 lab=vbpc}
-C {devices/lab_pin.sym} 1980 400 0 0 {name=l44 lab=vbpc}
-C {devices/lab_pin.sym} 2020 370 0 0 {name=l45 lab=pcmid}
-C {devices/lab_pin.sym} 2020 400 0 0 {name=l46 lab=vdd}
-T {cascode density at 0.25 uA} 2060 330 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MPNC l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 730 0 0 {name=l47 lab=vbnc}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l48 lab=vbp}
-C {devices/lab_pin.sym} 20 670 0 0 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 20 700 0 0 {name=l50 lab=vdd}
-T {0.25 uA feed} 60 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MNC2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 670 0 0 {name=l51 lab=vbnc}
-C {devices/lab_pin.sym} 380 700 0 0 {name=l52 lab=vbnc}
-C {devices/lab_pin.sym} 420 730 0 0 {name=l53 lab=ncmid}
+T {diode, two units in series at half current} 1260 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MND2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 370 0 0 {name=l39 lab=vbn}
+C {devices/lab_pin.sym} 1580 400 0 0 {name=l40 lab=vbn}
+C {devices/lab_pin.sym} 1620 430 0 0 {name=l41 lab=nd1}
+C {devices/lab_pin.sym} 1620 400 0 0 {name=l42 lab=vss}
+T {diode, two units in series at half current} 1660 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MNP1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 370 0 0 {name=l43 lab=np1}
+C {devices/lab_pin.sym} 1980 400 0 0 {name=l44 lab=vbn}
+C {devices/lab_pin.sym} 2020 430 0 0 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 2020 400 0 0 {name=l46 lab=vss}
+T {0.25 uA feed, four units in series} 2060 330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MNP2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l47 lab=np2}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l48 lab=vbn}
+C {devices/lab_pin.sym} 20 730 0 0 {name=l49 lab=np1}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l50 lab=vss}
+T {0.25 uA feed, four units in series} 60 630 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 700 0 0 {name=MNP3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 670 0 0 {name=l51 lab=np3}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l52 lab=vbn}
+C {devices/lab_pin.sym} 420 730 0 0 {name=l53 lab=np2}
 C {devices/lab_pin.sym} 420 700 0 0 {name=l54 lab=vss}
-T {cascode density at 0.25 uA} 460 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MNC1 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 670 0 0 {name=l55 lab=ncmid}
-C {devices/lab_pin.sym} 780 700 0 0 {name=l56 lab=ncmid}
-C {devices/lab_pin.sym} 820 730 0 0 {name=l57 lab=vss}
+T {0.25 uA feed, four units in series} 460 630 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 700 0 0 {name=MNP4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 670 0 0 {name=l55 lab=vbpc}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l56 lab=vbn}
+C {devices/lab_pin.sym} 820 730 0 0 {name=l57 lab=np3}
 C {devices/lab_pin.sym} 820 700 0 0 {name=l58 lab=vss}
-T {unit density at 0.25 uA} 860 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 700 0 0 {name=ML1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 730 0 0 {name=l59 lab=lsrc}
-C {devices/lab_pin.sym} 1180 700 0 0 {name=l60 lab=vbp}
+T {0.25 uA feed, four units in series} 860 630 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 700 0 0 {name=MPU1 l=12u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 730 0 0 {name=l59 lab=vbpc}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l60 lab=vbpc}
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 1220 700 0 0 {name=l62 lab=vdd}
-T {1 uA unit} 1260 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=ML2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 730 0 0 {name=l63 lab=lsrc}
-C {devices/lab_pin.sym} 1580 700 0 0 {name=l64 lab=vbp}
-C {devices/lab_pin.sym} 1620 670 0 0 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} 1620 700 0 0 {name=l66 lab=vdd}
-T {1 uA unit} 1660 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 700 0 0 {name=MLC l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 730 0 0 {name=l67 lab=vset}
-C {devices/lab_pin.sym} 1980 700 0 0 {name=l68 lab=vbpc}
-C {devices/lab_pin.sym} 2020 670 0 0 {name=l69 lab=lsrc}
-C {devices/lab_pin.sym} 2020 700 0 0 {name=l70 lab=vdd}
-T {cascode for 2 uA} 2060 630 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RL1 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 970 0 0 {name=l71 lab=vset}
-C {devices/lab_pin.sym} 0 1030 0 0 {name=l72 lab=vthr}
-T {70 mV step at 2 uA} 60 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 1000 0 0 {name=RL2 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 970 0 0 {name=l73 lab=vthr}
-C {devices/lab_pin.sym} 400 1030 0 0 {name=l74 lab=l2}
-T {35k segment} 460 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 800 1000 0 0 {name=RL3 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 970 0 0 {name=l75 lab=l2}
-C {devices/lab_pin.sym} 800 1030 0 0 {name=l76 lab=l3}
-T {35k segment} 860 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RL4 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 970 0 0 {name=l77 lab=l3}
-C {devices/lab_pin.sym} 1200 1030 0 0 {name=l78 lab=l4}
-T {35k segment} 1260 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 1000 0 0 {name=RL5 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1600 970 0 0 {name=l79 lab=l4}
-C {devices/lab_pin.sym} 1600 1030 0 0 {name=l80 lab=vss}
-T {35k segment} 1660 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2000 1000 0 0 {name=RA w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2000 970 0 0 {name=l81 lab=vset}
-C {devices/lab_pin.sym} 2000 1030 0 0 {name=l82 lab=vset_amp}
-T {about 5k, isolates vset from the amplifier} 2060 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CA model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1270 0 0 {name=l83 lab=vset_amp}
-C {devices/lab_pin.sym} 0 1330 0 0 {name=l84 lab=vss}
-T {5.4 pF decoupling} 60 1230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MT l=16u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1330 0 0 {name=l85 lab=tcap}
-C {devices/lab_pin.sym} 380 1300 0 0 {name=l86 lab=vbp}
-C {devices/lab_pin.sym} 420 1270 0 0 {name=l87 lab=vdd}
-C {devices/lab_pin.sym} 420 1300 0 0 {name=l88 lab=vdd}
-T {about 38 nA, a 1/26 copy of iref} 460 1230 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1300 0 0 {name=CT model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1270 0 0 {name=l89 lab=tcap}
-C {devices/lab_pin.sym} 800 1330 0 0 {name=l90 lab=vss}
-T {timer capacitor} 860 1230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MT1P l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1330 0 0 {name=l91 lab=tb}
-C {devices/lab_pin.sym} 1180 1300 0 0 {name=l92 lab=tcap}
-C {devices/lab_pin.sym} 1220 1270 0 0 {name=l93 lab=vdd}
-C {devices/lab_pin.sym} 1220 1300 0 0 {name=l94 lab=vdd}
-T {strong pull-up puts the trip point near 0.6 vdd} 1260 1230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=MT1N l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1270 0 0 {name=l95 lab=tb}
-C {devices/lab_pin.sym} 1580 1300 0 0 {name=l96 lab=tcap}
-C {devices/lab_pin.sym} 1620 1330 0 0 {name=l97 lab=vss}
-C {devices/lab_pin.sym} 1620 1300 0 0 {name=l98 lab=vss}
-T {long L limits crowbar on the slow ramp} 1660 1230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1300 0 0 {name=MTF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2020 1330 0 0 {name=l99 lab=tcap}
-C {devices/lab_pin.sym} 1980 1300 0 0 {name=l100 lab=tb}
-C {devices/lab_pin.sym} 2020 1270 0 0 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 2020 1300 0 0 {name=l102 lab=vdd}
-T {positive feedback, snaps tcap to vdd} 2060 1230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MT2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l103 lab=rdy}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l104 lab=tb}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l105 lab=vdd}
-C {devices/lab_pin.sym} 20 1600 0 0 {name=l106 lab=vdd}
-T {drives 20 fF} 60 1530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MT2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1570 0 0 {name=l107 lab=rdy}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l108 lab=tb}
-C {devices/lab_pin.sym} 420 1630 0 0 {name=l109 lab=vss}
-C {devices/lab_pin.sym} 420 1600 0 0 {name=l110 lab=vss}
-T {drives 20 fF} 460 1530 0 0 0.15 0.15 {}
+T {vbpc diode, W/L 1/40 of a unit at 0.25 uA, leaves 0.28 V to 0.34 V across a cascoded unit} 1260 630 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MPB1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1030 0 0 {name=l91 lab=pb1}
+C {devices/lab_pin.sym} 1980 1000 0 0 {name=l92 lab=vbp}
+C {devices/lab_pin.sym} 2020 970 0 0 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 2020 1000 0 0 {name=l94 lab=vdd}
+T {0.25 uA feed, four units in series} 2060 930 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPB2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l95 lab=pb2}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l96 lab=vbp}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l97 lab=pb1}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=l98 lab=vdd}
+T {0.25 uA feed, four units in series} 60 1230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MPB3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1330 0 0 {name=l99 lab=pb3}
+C {devices/lab_pin.sym} 380 1300 0 0 {name=l100 lab=vbp}
+C {devices/lab_pin.sym} 420 1270 0 0 {name=l101 lab=pb2}
+C {devices/lab_pin.sym} 420 1300 0 0 {name=l102 lab=vdd}
+T {0.25 uA feed, four units in series} 460 1230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=MPB4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1330 0 0 {name=l103 lab=vbnc}
+C {devices/lab_pin.sym} 780 1300 0 0 {name=l104 lab=vbp}
+C {devices/lab_pin.sym} 820 1270 0 0 {name=l105 lab=pb3}
+C {devices/lab_pin.sym} 820 1300 0 0 {name=l106 lab=vdd}
+T {0.25 uA feed, four units in series} 860 1230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=MNU1 l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1270 0 0 {name=l107 lab=vbnc}
+C {devices/lab_pin.sym} 1180 1300 0 0 {name=l108 lab=vbnc}
+C {devices/lab_pin.sym} 1220 1330 0 0 {name=l109 lab=vss}
+C {devices/lab_pin.sym} 1220 1300 0 0 {name=l110 lab=vss}
+T {vbnc diode, W/L 1/33 of a unit at 0.25 uA, leaves 0.13 V to 0.22 V across a cascoded unit} 1260 1230 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1600 0 0 {name=ML1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1630 0 0 {name=l139 lab=lsrc}
+C {devices/lab_pin.sym} 1980 1600 0 0 {name=l140 lab=vbp}
+C {devices/lab_pin.sym} 2020 1570 0 0 {name=l141 lab=vdd}
+C {devices/lab_pin.sym} 2020 1600 0 0 {name=l142 lab=vdd}
+T {1 uA unit} 2060 1530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=ML2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1930 0 0 {name=l143 lab=lsrc}
+C {devices/lab_pin.sym} -20 1900 0 0 {name=l144 lab=vbp}
+C {devices/lab_pin.sym} 20 1870 0 0 {name=l145 lab=vdd}
+C {devices/lab_pin.sym} 20 1900 0 0 {name=l146 lab=vdd}
+T {1 uA unit} 60 1830 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1900 0 0 {name=MLC l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1930 0 0 {name=l147 lab=vset}
+C {devices/lab_pin.sym} 380 1900 0 0 {name=l148 lab=vbpc}
+C {devices/lab_pin.sym} 420 1870 0 0 {name=l149 lab=lsrc}
+C {devices/lab_pin.sym} 420 1900 0 0 {name=l150 lab=vdd}
+T {cascode for 2 uA} 460 1830 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 800 1900 0 0 {name=RL1 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 1870 0 0 {name=l151 lab=vset}
+C {devices/lab_pin.sym} 800 1930 0 0 {name=l152 lab=vthr}
+T {70 mV step at 2 uA} 860 1830 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 1900 0 0 {name=RL2 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 1870 0 0 {name=l153 lab=vthr}
+C {devices/lab_pin.sym} 1200 1930 0 0 {name=l154 lab=l2}
+T {35k segment} 1260 1830 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 1900 0 0 {name=RL3 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 1870 0 0 {name=l155 lab=l2}
+C {devices/lab_pin.sym} 1600 1930 0 0 {name=l156 lab=l3}
+T {35k segment} 1660 1830 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 1900 0 0 {name=RL4 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 1870 0 0 {name=l157 lab=l3}
+C {devices/lab_pin.sym} 2000 1930 0 0 {name=l158 lab=l4}
+T {35k segment} 2060 1830 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=RL5 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 2170 0 0 {name=l159 lab=l4}
+C {devices/lab_pin.sym} 0 2230 0 0 {name=l160 lab=vss}
+T {35k segment} 60 2130 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 2200 0 0 {name=CA model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 2170 0 0 {name=l163 lab=vset_amp}
+C {devices/lab_pin.sym} 800 2230 0 0 {name=l164 lab=vss}
+T {5.4 pF decoupling} 860 2130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2200 0 0 {name=MTS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2230 0 0 {name=l165 lab=tsrc}
+C {devices/lab_pin.sym} 1180 2200 0 0 {name=l166 lab=treset}
+C {devices/lab_pin.sym} 1220 2170 0 0 {name=l167 lab=vdd}
+C {devices/lab_pin.sym} 1220 2200 0 0 {name=l168 lab=vdd}
+T {cuts the charging path during reset} 1260 2130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2200 0 0 {name=MT l=16u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2230 0 0 {name=l169 lab=tcap}
+C {devices/lab_pin.sym} 1580 2200 0 0 {name=l170 lab=vbp}
+C {devices/lab_pin.sym} 1620 2170 0 0 {name=l171 lab=tsrc}
+C {devices/lab_pin.sym} 1620 2200 0 0 {name=l172 lab=vdd}
+T {about 38 nA, a 1/26 copy of iref} 1660 2130 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 2200 0 0 {name=CT model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 2170 0 0 {name=l173 lab=tcap}
+C {devices/lab_pin.sym} 2000 2230 0 0 {name=l174 lab=vss}
+T {timer capacitor} 2060 2130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2500 0 0 {name=MRP l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2530 0 0 {name=l175 lab=treset}
+C {devices/lab_pin.sym} -20 2500 0 0 {name=l176 lab=iref}
+C {devices/lab_pin.sym} 20 2470 0 0 {name=l177 lab=vdd}
+C {devices/lab_pin.sym} 20 2500 0 0 {name=l178 lab=vdd}
+T {weak pull-up, a few nA once iref is up} 60 2430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2500 0 0 {name=MRN l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2470 0 0 {name=l179 lab=treset}
+C {devices/lab_pin.sym} 380 2500 0 0 {name=l180 lab=iref}
+C {devices/lab_pin.sym} 420 2530 0 0 {name=l181 lab=vss}
+C {devices/lab_pin.sym} 420 2500 0 0 {name=l182 lab=vss}
+T {trips near iref = 0.4 V, 0.1 V under its lowest level} 460 2430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2500 0 0 {name=MRS l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 2470 0 0 {name=l183 lab=tcap}
+C {devices/lab_pin.sym} 780 2500 0 0 {name=l184 lab=treset}
+C {devices/lab_pin.sym} 820 2530 0 0 {name=l185 lab=vss}
+C {devices/lab_pin.sym} 820 2500 0 0 {name=l186 lab=vss}
+T {holds the timer empty while iref is pulled low} 860 2430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2500 0 0 {name=MT1P l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2530 0 0 {name=l187 lab=tb}
+C {devices/lab_pin.sym} 1180 2500 0 0 {name=l188 lab=tcap}
+C {devices/lab_pin.sym} 1220 2470 0 0 {name=l189 lab=vdd}
+C {devices/lab_pin.sym} 1220 2500 0 0 {name=l190 lab=vdd}
+T {strong pull-up puts the trip point near 0.6 vdd} 1260 2430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2500 0 0 {name=MT1N l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2470 0 0 {name=l191 lab=tb}
+C {devices/lab_pin.sym} 1580 2500 0 0 {name=l192 lab=tcap}
+C {devices/lab_pin.sym} 1620 2530 0 0 {name=l193 lab=vss}
+C {devices/lab_pin.sym} 1620 2500 0 0 {name=l194 lab=vss}
+T {long L limits crowbar on the slow ramp} 1660 2430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2500 0 0 {name=MTF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2530 0 0 {name=l195 lab=tcap}
+C {devices/lab_pin.sym} 1980 2500 0 0 {name=l196 lab=tb}
+C {devices/lab_pin.sym} 2020 2470 0 0 {name=l197 lab=vdd}
+C {devices/lab_pin.sym} 2020 2500 0 0 {name=l198 lab=vdd}
+T {positive feedback, snaps tcap to vdd} 2060 2430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=MT2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2830 0 0 {name=l199 lab=rdy}
+C {devices/lab_pin.sym} -20 2800 0 0 {name=l200 lab=tb}
+C {devices/lab_pin.sym} 20 2770 0 0 {name=l201 lab=vdd}
+C {devices/lab_pin.sym} 20 2800 0 0 {name=l202 lab=vdd}
+T {drives 20 fF} 60 2730 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2800 0 0 {name=MT2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 2770 0 0 {name=l203 lab=rdy}
+C {devices/lab_pin.sym} 380 2800 0 0 {name=l204 lab=tb}
+C {devices/lab_pin.sym} 420 2830 0 0 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 420 2800 0 0 {name=l206 lab=vss}
+T {drives 20 fF} 460 2730 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -600 100 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 140 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -600 180 0 0 {name=p3 lab=iref}
@@ -193,3 +254,57 @@ C {devices/opin.sym} -600 380 0 0 {name=p8 lab=vset}
 C {devices/opin.sym} -600 420 0 0 {name=p9 lab=vset_amp}
 C {devices/opin.sym} -600 460 0 0 {name=p10 lab=vthr}
 C {devices/opin.sym} -600 500 0 0 {name=p11 lab=rdy}
+T {vset_amp has its own 1 uA branch into ten ladder segments, so it sits at vset by ratio. Tying it to vset let vamp drag vset up at power-up, where the servo pair lost its tail at ss.} 0 3200 0 0 0.2 0.2 {}
+T {vset_amp branch} 0 3300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3500 0 0 {name=MLA l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3530 0 0 {name=l901 lab=lsa}
+C {devices/lab_pin.sym} -20 3500 0 0 {name=l902 lab=vbp}
+C {devices/lab_pin.sym} 20 3470 0 0 {name=l903 lab=vdd}
+C {devices/lab_pin.sym} 20 3500 0 0 {name=l904 lab=vdd}
+T {1 uA unit} 60 3430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 3500 0 0 {name=MLAC l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 3530 0 0 {name=l905 lab=vset_amp}
+C {devices/lab_pin.sym} 380 3500 0 0 {name=l906 lab=vbpc}
+C {devices/lab_pin.sym} 420 3470 0 0 {name=l907 lab=lsa}
+C {devices/lab_pin.sym} 420 3500 0 0 {name=l908 lab=vdd}
+T {cascode of the 1 uA unit} 460 3430 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 800 3500 0 0 {name=RA1 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 3470 0 0 {name=l909 lab=vset_amp}
+C {devices/lab_pin.sym} 800 3530 0 0 {name=l910 lab=la1}
+T {35k segment, same as the vset ladder} 860 3430 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 3500 0 0 {name=RA2 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 3470 0 0 {name=l911 lab=la1}
+C {devices/lab_pin.sym} 1200 3530 0 0 {name=l912 lab=la2}
+T {35k segment} 1260 3430 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 3500 0 0 {name=RA3 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 3470 0 0 {name=l913 lab=la2}
+C {devices/lab_pin.sym} 1600 3530 0 0 {name=l914 lab=la3}
+T {35k segment} 1660 3430 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 3500 0 0 {name=RA4 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 3470 0 0 {name=l915 lab=la3}
+C {devices/lab_pin.sym} 2000 3530 0 0 {name=l916 lab=la4}
+T {35k segment} 2060 3430 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2400 3500 0 0 {name=RA5 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 3470 0 0 {name=l917 lab=la4}
+C {devices/lab_pin.sym} 2400 3530 0 0 {name=l918 lab=la5}
+T {35k segment} 2460 3430 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 800 3800 0 0 {name=RA6 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 3770 0 0 {name=l919 lab=la5}
+C {devices/lab_pin.sym} 800 3830 0 0 {name=l920 lab=la6}
+T {35k segment} 860 3730 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 3800 0 0 {name=RA7 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 3770 0 0 {name=l921 lab=la6}
+C {devices/lab_pin.sym} 1200 3830 0 0 {name=l922 lab=la7}
+T {35k segment} 1260 3730 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 3800 0 0 {name=RA8 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 3770 0 0 {name=l923 lab=la7}
+C {devices/lab_pin.sym} 1600 3830 0 0 {name=l924 lab=la8}
+T {35k segment} 1660 3730 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2000 3800 0 0 {name=RA9 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 3770 0 0 {name=l925 lab=la8}
+C {devices/lab_pin.sym} 2000 3830 0 0 {name=l926 lab=la9}
+T {35k segment} 2060 3730 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2400 3800 0 0 {name=RA10 w=0.5e-6 l=68.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2400 3770 0 0 {name=l927 lab=la9}
+C {devices/lab_pin.sym} 2400 3830 0 0 {name=l928 lab=vss}
+T {35k segment} 2460 3730 0 0 0.15 0.15 {}

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {nwr_input   nanowire load and staged quench switch} -400 -520 0 0 0.4 0.4 {}
+T {------------------------------------------------------------
+nwr_input.sch   nanowire load and staged quench switch
+------------------------------------------------------------} -400 -600 0 0 0.3 0.3 {}
 T {Bit 4 is the damper. It closes with q at every code and opens after the selected bits, so quench4 is not used.} -400 -440 0 0 0.25 0.25 {}
 T {Wire loads assumed: snspd 30 fF (switch, dummies, load and routing), q 10 fF.} -400 -400 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 0 100 0 0 {name=RLOAD w=1e-6 l=13.45e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -41,7 +43,7 @@ C {devices/lab_pin.sym} 1980 100 0 0 {name=l20 lab=vbn}
 C {devices/lab_pin.sym} 2020 130 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 2020 100 0 0 {name=l22 lab=vss}
 T {starving sets the hold time} 2060 30 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CH model=cap_cmim w=3.2e-6 l=3.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CH model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 370 0 0 {name=l23 lab=hy}
 C {devices/lab_pin.sym} 0 430 0 0 {name=l24 lab=vss}
 T {hold capacitor} 60 330 0 0 0.15 0.15 {}

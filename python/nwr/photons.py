@@ -4,8 +4,10 @@
 """Counts, latch state, delays and wire figures of a photon train.
 
 Reads the table that a photon bench writes (time, trig, count, vdd, the
-hotspot state h, the wire current, snspd, vamp and blank) and prints one
-line 'name = number' a figure.
+hotspot state h, the wire current, snspd, vamp, blank and the nominal bias
+current of the code) and prints one line 'name = number' a figure.  The
+wire counts as latched when, 100 ns after the last photon, its hotspot is
+still open or it carries less than 80% of the code's nominal current.
 """
 
 import os
@@ -32,6 +34,9 @@ def figures(table):
     node = column(table, "snspd")
     vamp = column(table, "vamp")
     blank = column(table, "blank")
+    nominal = column(table, "nominal")[0]
+    if nominal <= 0:
+        raise WaveError("the nominal bias current must be positive")
     vdd = supply[-1]
 
     photons = pulses.rising_edges(time, trig, 0.7, 0.3)
@@ -47,7 +52,7 @@ def figures(table):
         raise WaveError("the record ends before the latch check")
     state_end = pulses.value_at(time, state, check)
     wire_end = pulses.value_at(time, wire, check)
-    latched = int(state_end > HEAL_LEVEL or wire_end < REBIAS_SHARE * bias)
+    latched = int(state_end > HEAL_LEVEL or wire_end < REBIAS_SHARE * nominal)
 
     delays = []
     for photon in photons:
