@@ -21,8 +21,8 @@ tran 1n 40u 0 20n
 meas tran count_max max v(count) from=1.5u to=40u
 meas tran rdy_max max v(xb.xdut.rdy) from=1.5u to=40u
 meas tran vdd_end find v(xb.vdd) at=40u
-let count_high = count_max > 0.5 * vdd_end
-let rdy_high = rdy_max > 0.5 * vdd_end
+let count_high = count_max gt (0.5 * vdd_end)
+let rdy_high = rdy_max gt (0.5 * vdd_end)
 echo "count_high = $&count_high"
 echo "rdy_high = $&rdy_high"
 .endc

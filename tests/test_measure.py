@@ -55,6 +55,15 @@ def test_edges_reject_bad_input():
         pulses.rising_edges([0, 1, 2], [0, 1, 0], 0.4, 0.8)
 
 
+def test_window_includes_interpolated_ends():
+    assert pulses.window([0, 10], [0, 100], 2, 3) == pytest.approx([20, 30])
+    assert max(pulses.window([0, 1, 2, 3], [0, 5, 1, 0], 0.5, 2.5)) == 5
+    with pytest.raises(ValueError):
+        pulses.window([0, 10], [0, 100], 3, 2)
+    with pytest.raises(ValueError):
+        pulses.window([0, 10], [0, 100], 5, 12)
+
+
 def test_value_at_interpolates_and_refuses_outside():
     assert pulses.value_at([0, 1, 2], [0, 10, 30], 1.5) == pytest.approx(20)
     with pytest.raises(ValueError):
@@ -252,7 +261,8 @@ def test_jitter_log_garbled(tmp_path, text):
 def test_startup_split_at_the_last_photon():
     photon_times = [100e-9, 150e-9]
     table = photon_table([60e-9, 151.8e-9], [61e-9, 171.8e-9], photon_times)
-    values = photons.figures(table)
+    values = photons.figures(table, startup=True)
+    assert "spurious" not in photons.figures(table)
     assert values["spurious"] == 1
     assert values["detected"] == 1
 

@@ -24,7 +24,7 @@ PEAK_WINDOW = 5e-9
 BASELINE_LEAD = 0.5e-9
 
 
-def figures(table):
+def figures(table, startup=False):
     time = column(table, "time")
     trig = column(table, "trig")
     count = column(table, "count")
@@ -76,8 +76,6 @@ def figures(table):
         "photons": len(photons),
         "counts": len(counts),
         "extra_counts": len(counts) - len(photons),
-        "spurious": len([edge for edge in counts if edge < last]),
-        "detected": len([edge for edge in counts if edge >= last]),
         "latched": latched,
         "bias_ua": bias * 1e6,
         "wire_end_ua": wire_end * 1e6,
@@ -87,6 +85,10 @@ def figures(table):
         "pulse_ratio": peaks[1] / peaks[0] if len(peaks) > 1 and peaks[0] > 0 else 0.0,
         "node_peak_mv": peaks[0] * 1e3,
     }
+    if startup:
+        # the last photon is the first one after the hold
+        result["spurious"] = len([edge for edge in counts if edge < last])
+        result["detected"] = len([edge for edge in counts if edge >= last])
     if delays:
         result["delay_ns"] = delays[0] * 1e9
         result["delay_max_ns"] = max(delays) * 1e9
@@ -99,9 +101,12 @@ def figures(table):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "photons.dat")
+    arguments = argv[1:]
+    startup = "--startup" in arguments
+    arguments = [argument for argument in arguments if argument != "--startup"]
+    path = arguments[0] if arguments else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "photons.dat")
     try:
-        values = figures(read_table(path))
+        values = figures(read_table(path), startup)
     except (WaveError, ValueError) as error:
         print(f"photons: {error}", file=sys.stderr)
         return 1

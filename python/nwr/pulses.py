@@ -41,11 +41,12 @@ def falling_edges(times, values, high, low):
 
 
 def window(times, values, start, stop):
+    """Samples between start and stop, with the interpolated end values."""
     _check(times, values)
-    picked = [value for time, value in zip(times, values) if start <= time <= stop]
-    if not picked:
-        raise ValueError(f"no sample between {start} and {stop}")
-    return picked
+    if not start < stop:
+        raise ValueError("the window must have start before stop")
+    inside = [value for time, value in zip(times, values) if start < time < stop]
+    return [value_at(times, values, start)] + inside + [value_at(times, values, stop)]
 
 
 def value_at(times, values, when):
