@@ -3,18 +3,15 @@ front end pulse and noise
 * front.spice   vamp pulse, crossing slope and noise
 * ---------------------------------------------------------------------------
 
-* supplies and bias lines
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 1
-csupply vdd 0 1n
-ibpc vbpc 0 1u
-xdp vbp vbp vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
-xrpc vbp vbpc 0 rppd w=0.5e-6 l=590e-6 b=0 m=1
-ibnc vdd vbnc 1u
-xrnc vbnc vbn 0 rppd w=0.5e-6 l=400e-6 b=0 m=1
-xdn vbn vbn 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1
-vset vset 0 0.35 ac 0
-vsetamp vset_amp 0 0.35
+* supplies and reference
+vsupply  vdd_src 0       {vdd}
+rsupply  vdd_src vdd     1
+csupply  vdd     0       1n
+iref     iref    0       1u
+riref    iref    0       1g
+
+* bias lines, as the macro makes them
+xbias vdd 0 iref vbp vbpc vbn vbnc vset vset_amp vthr rdy nwr_bias
 
 * nominal miller code 1
 vcode1 code1 0 0
@@ -44,12 +41,13 @@ ccheck check 0 220f
 .option method=gear reltol=1e-4 itl1=500
 .control
 set num_threads=1
-noise v(vamp2) vset dec 20 1k 10g
+save v(vamp) v(vamp2) v(check)
+noise v(vamp2) vphoton dec 20 1k 10g
 setplot noise2
 let noise_mv = sqrt(onoise_total)*1e3
 echo "noise_mv = $&noise_mv"
 
-noise v(check) vset dec 20 1k 10g
+noise v(check) vphoton dec 20 1k 10g
 setplot noise4
 let kelvin = 273.15+27
 let rhigh_noise_ratio = sqrt(onoise_total)/sqrt(1.380649e-23*kelvin/220e-15)

@@ -9,6 +9,10 @@ startup: supply ramp, a photon during the hold, then the first armed photon
 .include $ROOT/bench/fixture.spice
 .option method=gear reltol=1e-4
 
+* At the end of a slow ramp at ss the timer's snap stalled the time step
+* with the default tolerances; these still resolve 20 nA to 0.05%.
+.option abstol=1e-11 vntol=1e-5 chgtol=1e-15
+
 .param tramp=1u miller=1 tarmed=250u
 
 vsup  vdd_in      0 pwl(0 0 {tramp} {vdd})

@@ -85,6 +85,8 @@ def figures(table, startup=False):
         "pulse_ratio": peaks[1] / peaks[0] if len(peaks) > 1 and peaks[0] > 0 else 0.0,
         "node_peak_mv": peaks[0] * 1e3,
     }
+    if len(peaks) > 1:
+        result["node_peak2_mv"] = peaks[1] * 1e3
     if startup:
         # the last photon is the first one after the hold
         result["spurious"] = len([edge for edge in counts if edge < last])
