@@ -11,9 +11,12 @@ NETDIR   := build/netlist
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL  := tt_1v20_27c
+CORNERS  := tt_1v20_27c ss_1v08_m40c ff_1v32_85c
+REVIEW   := review_train startup startup_open amp_ac loop
 PYTHON   ?= python3
+SIMDIR   := build/signoff/readout.sim.counting/spec/counting/$(TYPICAL)
 
-.PHONY: all netlists counting test pytest signoff review clean
+.PHONY: all netlists counting test pytest signoff review plots clean
 
 all: counting
 
@@ -37,10 +40,24 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
+	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# design-review benches at every corner, with the codes of their rows
+review: netlists
+	@for bench in $(REVIEW); do \
+	  for corner in $(CORNERS); do \
+	    signoff sim signoff/readout.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+# plots of the datasheet; needs matplotlib
+plots: counting
+	$(PYTHON) python/plot_photons.py $(SIMDIR)/photons.dat doc/img/counting_tt.png \
+	  --title "counting, $(TYPICAL), schematic"
 
 clean:
 	rm -rf build spec

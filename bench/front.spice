@@ -41,18 +41,20 @@ ccheck check 0 220f
 .option method=gear reltol=1e-4 itl1=500
 .control
 set num_threads=1
-save v(vamp) v(vamp2) v(check)
 noise v(vamp2) vphoton dec 20 1k 10g
 setplot noise2
 let noise_mv = sqrt(onoise_total)*1e3
 echo "noise_mv = $&noise_mv"
 
+* The ratio is taken against kT/C at 27 C, so away from 27 C it reads
+* sqrt(T/300.15) when the rhigh is noisy.
 noise v(check) vphoton dec 20 1k 10g
 setplot noise4
 let kelvin = 273.15+27
 let rhigh_noise_ratio = sqrt(onoise_total)/sqrt(1.380649e-23*kelvin/220e-15)
 echo "rhigh_noise_ratio = $&rhigh_noise_ratio"
 
+save v(vamp)
 tran 5p 2.03u 1.99u
 meas tran vamp_base avg v(vamp) from=1.99u to=2u
 meas tran vamp_min min v(vamp) from=2u to=2.03u

@@ -27,8 +27,9 @@ xbias2 vdd2 0 iref2 vbp2 vbpc2 vbn2 vbnc2 vset2 vset_amp2 vthr2 rdy2 nwr_bias
 xcomp2 vdd2 0 vbp2 vbpc2 vamp2 vthr2 det2 nwr_comp
 cdet2  det2 0 5f
 
-* vamp2 falls 150 mV below vset2 in 4 us and returns
-bramp  ramp 0 v = v(vset2) - 0.15 * (time < 4u ? time / 4u : (8u - time) / 4u)
+* vamp2 sits delta below vset2; delta is swept down and back up
+vdelta delta 0 0
+bramp  ramp 0 v = v(vset2) + v(delta)
 rramp  ramp vamp2 1k
 
 .control
@@ -46,17 +47,23 @@ let pulse_mv = (base - bottom) * 1e3
 echo "pulse_mv = $&pulse_mv"
 set pulse_value = "$&pulse_mv"
 
-tran 2n 8u 0 5n
+dc vdelta 0 -150m -0.25m
 let half = 0.5 * v(vdd2)[0]
-meas tran tfall when v(det2)=$&half rise=1
-meas tran trise when v(det2)=$&half fall=1
-meas tran vfall find v(vamp2) at=tfall
-meas tran vrise find v(vamp2) at=trise
-meas tran vset_now find v(vset2) at=tfall
-meas tran vthr_now find v(vthr2) at=tfall
+meas dc dfall when v(det2)=$&half rise=1
+meas dc vset_now find v(vset2) at=dfall
+meas dc vthr_now find v(vthr2) at=dfall
 let threshold_mv = (vset_now - vthr_now) * 1e3
-let offset_mv = (vthr_now - vfall) * 1e3
-let midpoint_offset_mv = (vthr_now - 0.5 * (vfall + vrise)) * 1e3
+let offset_mv = (vthr_now - vset_now - dfall) * 1e3
+set threshold_value = "$&threshold_mv"
+set offset_value = "$&offset_mv"
+set fall_value = "$&dfall"
+
+dc vdelta -150m 0 0.25m
+let half = 0.5 * v(vdd2)[0]
+meas dc drise when v(det2)=$&half fall=1
+let threshold_mv = $threshold_value
+let offset_mv = $offset_value
+let midpoint_offset_mv = offset_mv - 0.5e3 * (drise - ($fall_value))
 let margin_mv = threshold_mv - abs(offset_mv)
 let noise_ratio = margin_mv / $noise_value
 let pulse_fraction = (threshold_mv + abs(offset_mv)) / $pulse_value
