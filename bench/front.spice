@@ -20,7 +20,7 @@ rcode1 code1 miller1 1k
 rcode0 code0 miller0 1k
 
 * pulse copy: node stand-in, 67 mV through 6.7 kohm into 220 fF
-vphoton photon 0 pwl(0 0 2u 0 2.0015u 67m 2.0045u 67m 2.0055u 0)
+vphoton photon 0 pwl(0 0 2u 0 2.0015u 67m 2.0045u 67m 2.0055u 0) ac 1
 rphoton photon snspd 6.7k
 csnspd snspd 0 220f
 xamp vdd 0 vbp vbpc vbnc snspd vservo vset_amp vamp nwr_amp
@@ -41,9 +41,10 @@ ccheck check 0 220f
 .option method=gear reltol=1e-4 itl1=500
 .control
 set num_threads=1
+* onoise_total is already an rms voltage
 noise v(vamp2) vphoton dec 20 1k 10g
 setplot noise2
-let noise_mv = sqrt(onoise_total)*1e3
+let noise_mv = onoise_total*1e3
 echo "noise_mv = $&noise_mv"
 
 * The ratio is taken against kT/C at 27 C, so away from 27 C it reads
@@ -51,7 +52,7 @@ echo "noise_mv = $&noise_mv"
 noise v(check) vphoton dec 20 1k 10g
 setplot noise4
 let kelvin = 273.15+27
-let rhigh_noise_ratio = sqrt(onoise_total)/sqrt(1.380649e-23*kelvin/220e-15)
+let rhigh_noise_ratio = onoise_total/sqrt(1.380649e-23*kelvin/220e-15)
 echo "rhigh_noise_ratio = $&rhigh_noise_ratio"
 
 save v(vamp)
