@@ -27,8 +27,9 @@ xbias2 vdd2 0 iref2 vbp2 vbpc2 vbn2 vbnc2 vset2 vset_amp2 vthr2 rdy2 nwr_bias
 xcomp2 vdd2 0 vbp2 vbpc2 vamp2 vthr2 det2 nwr_comp
 cdet2  det2 0 5f
 
-* vamp2 sits delta below vset2; delta is swept down and back up
-vdelta delta 0 0
+* vamp2 falls 150 mV below vset2 in 1 us and returns; the comparator's
+* delay of about 1 ns is 0.15 mV of ramp
+vdelta delta 0 pwl(0 0 1u -150m 2u 0)
 bramp  ramp 0 v = v(vset2) + v(delta)
 rramp  ramp vamp2 1k
 
@@ -38,7 +39,7 @@ noise v(xb.xdut.vamp) vtrig dec 20 1k 10g
 let noise_mv = sqrt(onoise_total^2) * 1e3
 echo "noise_mv = $&noise_mv"
 set noise_value = "$&noise_mv"
-save v(xb.xdut.vamp) v(vset2) v(vthr2) v(vamp2) v(det2) v(vdd2)
+save v(xb.xdut.vamp) v(vset2) v(vthr2) v(vamp2) v(det2) v(vdd2) v(delta)
 
 tran 20p 112n 0 50p
 meas tran base find v(xb.xdut.vamp) at=99.5n
@@ -47,23 +48,17 @@ let pulse_mv = (base - bottom) * 1e3
 echo "pulse_mv = $&pulse_mv"
 set pulse_value = "$&pulse_mv"
 
-dc vdelta 0 -150m -0.25m
+tran 1n 2u 0 2n
 let half = 0.5 * v(vdd2)[0]
-meas dc dfall when v(det2)=$&half rise=1
-meas dc vset_now find v(vset2) at=dfall
-meas dc vthr_now find v(vthr2) at=dfall
+meas tran tfall when v(det2)=$&half rise=1
+meas tran trise when v(det2)=$&half fall=1
+meas tran dfall find v(delta) at=tfall
+meas tran drise find v(delta) at=trise
+meas tran vset_now find v(vset2) at=tfall
+meas tran vthr_now find v(vthr2) at=tfall
 let threshold_mv = (vset_now - vthr_now) * 1e3
 let offset_mv = (vthr_now - vset_now - dfall) * 1e3
-set threshold_value = "$&threshold_mv"
-set offset_value = "$&offset_mv"
-set fall_value = "$&dfall"
-
-dc vdelta -150m 0 0.25m
-let half = 0.5 * v(vdd2)[0]
-meas dc drise when v(det2)=$&half fall=1
-let threshold_mv = $threshold_value
-let offset_mv = $offset_value
-let midpoint_offset_mv = offset_mv - 0.5e3 * (drise - ($fall_value))
+let midpoint_offset_mv = offset_mv - 0.5e3 * (drise - dfall)
 let margin_mv = threshold_mv - abs(offset_mv)
 let noise_ratio = margin_mv / $noise_value
 let pulse_fraction = (threshold_mv + abs(offset_mv)) / $pulse_value

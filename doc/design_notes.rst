@@ -47,10 +47,22 @@ covered by the start-up bench, which starts from 0 V.
 
 1.5 Release kick into the wire
 ------------------------------
-At the end of the hold-off the wire current jumps from 10 uA to about
-20 uA when the selected switch bits open, and rings again when the damper
-bit opens. At the 15 uA code this reaches the 22 uA critical current. See
-section 3.
+At the end of the hold-off the wire current jumped from 10 uA to about
+20 uA when the selected switch bits opened, and rang again when the damper
+bit opened. At the 15 uA code every quench code gave 6 or 7 extra counts
+at tt and codes 32 to 127 latched. The half-size antiphase dummies were the
+cause: each dummy gate was an inverter of the slow main gate, so it snapped
+in about 0.5 ns halfway through the main switch's 2 ns to 3 ns ramp and
+pushed its whole charge into the node at once. Charge injected on a
+nanosecond scale passes through the 50 nH wire whatever the shunt, and
+cancelling it would need a complementary ramp leading the main one by a
+corner-dependent time. The dummies are removed, so an opening switch only
+draws charge out of the wire (a dip, never an overshoot). The damper bit
+closes at every release through about 120 kohm of rhigh (a fast close
+rang the tank to 20.3 uA at code 1), and the selected bits wait for it on
+a starved ramp (without that, ss at code 96 reached 19.6 uA). At 15 uA the
+peak after release is now 15.0 uA to 17.8 uA over the codes and corners
+run, with no extra count.
 
 2 Comparator
 ============
@@ -101,7 +113,9 @@ sit on the output side, on their own decoupled local lines.
 3.4 Damper bit fixed on
 -----------------------
 Bit 4 closed with q at every code, so quench4 had no effect (101 ohm at
-code 32 instead of about 160 ohm). See section 1.5.
+code 32 instead of about 160 ohm). Bit 4 now follows quench4 while q is
+high and closes at every release on its own gate (section 1.5); code 32
+gives 152 ohm at tt.
 
 4 Bias and start-up
 ===================
@@ -136,6 +150,31 @@ giving 38 fF with a 13 fF stand-in for the comparator and wire.
 ----------------
 An NMOS mirror at L = 4u sat at 60 mV of gate voltage at ff, giving 10 mV of
 systematic offset. It is now 0.5u/20u, about 1.5 mV.
+
+5.4 Jitter at ss
+----------------
+With a 66 kohm output resistor the jitter estimate was 23.7 ps at ss
+against 20 ps. Most of the 3.8 mV of noise at vamp is the thermal noise of
+the snspd node (29 kohm at 220 fF at ss, so about kT/C) carried through the
+amplifier's gain, plus the local loop's peak near 3 MHz. The slope at the
+threshold crossing is set early in the pulse by gm1/Cvamp, not by the
+output resistor, so a 33 kohm resistor lowers the noise and keeps the
+slope: 17.9 ps at ss, 14.7 ps at tt and 15.0 ps at ff, with the local Q
+below 0.8. At 22 kohm the jitter fell to 16.1 ps but the local Q rose to
+0.94, so 33 kohm was kept.
+
+5.5 Noise read twenty times too high
+------------------------------------
+A block bench took the square root of onoise_total, which ngspice already
+gives as an rms voltage, and read 53 mV at vamp. A lone rhigh on a
+capacitor now reads kT/C to within 0.2% at tt.
+
+5.6 Output pole read at the local-loop peak
+-------------------------------------------
+The -3 dB point below the gain maximum picked up the local loop's peak at
+3 MHz to 4 MHz and read 10 MHz to 15 MHz. The pole is now read where the
+output admittance at vamp turns through 45 degrees, above 100 MHz at every
+corner.
 
 6 Timing
 ========
