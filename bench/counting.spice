@@ -5,6 +5,7 @@ counting: 10 photons at 20 MHz, 10 uA bias, 20 ns hold-off
 .include $ROOT/spice/nwr_top.spice
 .include $ROOT/bench/snspd.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/idle.spice
 .option method=gear reltol=1e-4
 
 vsup  vdd_in      0 {vdd}

@@ -5,6 +5,7 @@ fast counting: 10 photons at 33 MHz with a 15 ns hold-off
 .include $ROOT/spice/nwr_top.spice
 .include $ROOT/bench/snspd.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/idle.spice
 .option method=gear reltol=1e-4
 
 vsup  vdd_in      0 {vdd}

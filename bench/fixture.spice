@@ -64,12 +64,3 @@ cload count 0 50f
 xwire snspd trig 0 snspd
 .ends readout_fixture
 
-* The latch and the nanowire are bistable at the operating point, and a
-* run can settle there with q high or the hotspot open. Each bench starts
-* both idle, as rdy and a superconducting wire leave them.
-.ic v(xb.xdut.xlatch.qi)=0 v(xb.xwire.h)=0
-
-* Guesses for the operating point, near the settled servo and an expired
-* power-on timer; without them gmin and source stepping fail at ss.
-.nodeset v(xb.xdut.vservo)=0.42 v(xb.xdut.vamp)=0.36 v(xb.xdut.rdy)={vdd}
-+ v(xb.xdut.xbias.tcap)={vdd}

@@ -8,6 +8,7 @@ jitter: noise at vamp over the slope at the threshold crossing
 .include $ROOT/spice/nwr_top.spice
 .include $ROOT/bench/snspd.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/idle.spice
 .option method=gear reltol=1e-4
 
 vsup  vdd_in      0 {vdd}

@@ -5,6 +5,7 @@ rearm: a second photon 40 ns after the first
 .include $ROOT/spice/nwr_top.spice
 .include $ROOT/bench/snspd.spice
 .include $ROOT/bench/fixture.spice
+.include $ROOT/bench/idle.spice
 .option method=gear reltol=1e-4
 
 vsup  vdd_in      0 {vdd}

@@ -10,9 +10,12 @@ startup: supply ramp, a photon during the hold, then the first armed photon
 .option method=gear reltol=1e-4
 
 * When rdy snaps high the time step stalled at ss after a slow ramp and at
-* ff after a fast one. These tolerances still resolve 20 nA to 0.05%, and
-* 1 Tohm from every node to vss draws under 2 pA.
-.option abstol=1e-11 vntol=1e-5 chgtol=1e-15 rshunt=1e12
+* ff after a fast one with the default tolerances; these still resolve
+* 20 nA to 0.05%.
+.option abstol=1e-11 vntol=1e-5 chgtol=1e-15
+
+* latch and nanowire idle at 0 V, as the supply ramp finds them
+.ic v(xb.xdut.xlatch.qi)=0 v(xb.xwire.h)=0
 
 .param tramp=1u miller=1 tarmed=250u
 
@@ -26,7 +29,7 @@ xb vdd_in vdd_bias_in trig count snspd readout_fixture bias=20 quench=32 miller=
 .csparam tramp={tramp}
 .csparam tstop={tarmed + 150n}
 .csparam biascode=20
-.csparam tmax=20n
+.csparam tmax=10n
 .include $ROOT/bench/record.spice
 .control
 meas tran vamp_ramp_end find v(xb.xdut.vamp) at=$&tramp

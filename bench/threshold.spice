@@ -9,7 +9,8 @@ threshold: threshold margins against noise and pulse, one mismatch sample
 .include $ROOT/spice/nwr_top.spice
 .include $ROOT/bench/snspd.spice
 .include $ROOT/bench/fixture.spice
-.option method=gear reltol=1e-4
+.include $ROOT/bench/idle.spice
+.option method=gear reltol=1e-3
 
 vsup  vdd_in      0 {vdd}
 vsupb vdd_bias_in 0 {vdd_bias}

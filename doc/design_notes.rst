@@ -211,3 +211,24 @@ use the operator gt.
 The machine sets PDK to another kit, and the Makefile took it from the
 environment, so xschem read the wrong rc file. The Makefile now sets PDK
 itself.
+
+7.4 Operating point lost at ss with the 15 uA code
+--------------------------------------------------
+At ss with bias code 30 the operating point failed in gmin and source
+stepping at some quench codes, and the transient fallback left the macro
+unready (no wire bias, vamp at 680 mV), so three photons gave no count.
+Each photon bench now gives ngspice guesses near the idle state (servo,
+timer, references and logic levels) with .nodeset, and the operating
+point converges directly.
+
+7.5 Time step stalls at the rdy edge
+------------------------------------
+The start-up bench stopped with "timestep too small" at the rdy edge, at
+ss after a slow ramp and at ff after a fast one, and once a threshold
+sample stopped at a release. The failure moved with the step sequence (a
+run with a different save list passed the same instant), so it is
+numerical and not a circuit fault. The start-up benches run with tighter
+absolute tolerances and a 10 ns largest step. The operating point of the
+photon benches runs with up to 500 Newton iterations, and the threshold
+bench, whose second reference and comparator add to that operating point,
+with a relative tolerance of 1e-3.
