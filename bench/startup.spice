@@ -11,8 +11,8 @@ startup: supply ramp, a photon during the hold, then the first armed photon
 
 * When rdy snaps high the time step stalled at ss after a slow ramp and at
 * ff after a fast one with the default tolerances; these still resolve
-* 20 nA to 0.05%.
-.option abstol=1e-11 vntol=1e-5 chgtol=1e-15
+* 20 nA to 0.05%, and 1 Tohm from every node to vss draws under 2 pA.
+.option abstol=1e-11 vntol=1e-5 chgtol=1e-15 rshunt=1e12
 
 * latch and nanowire idle at 0 V, as the supply ramp finds them
 .ic v(xb.xdut.xlatch.qi)=0 v(xb.xwire.h)=0

@@ -11,6 +11,7 @@ threshold: threshold margins against noise and pulse, one mismatch sample
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/idle.spice
 .option method=gear reltol=1e-3
+.option abstol=1e-11 vntol=1e-5 chgtol=1e-15
 
 vsup  vdd_in      0 {vdd}
 vsupb vdd_bias_in 0 {vdd_bias}
