@@ -41,7 +41,46 @@ The bench nanowire (bench/snspd.spice) is bench code, not part of the macro.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem netlists with the
+kit's junction areas and estimated wire loads), from one `signoff run
+signoff/readout.toml` on a clean clone at the first whole circuit. No layout
+has been drawn, so no figure comes from an extracted netlist. Rows of the
+specification come first, then the project's own rows from the design
+review. The table gives the value at each corner (a range where the row
+runs at several codes or samples).
+
+| Row | Limit | tt_1v20_27c | ss_1v08_m40c | ff_1v32_85c | Bench |
+|---|---|---|---|---|---|
+| counting (10 photons at 20 MHz) | 10 counts | 10 | 10 | 10 | counting |
+| counting_no_latch | 0 | 0 | 0 | 0 | counting |
+| rearm_count | 2 | 2 | 2 | 2 | rearm |
+| rearm_pulse | at least 0.8 | 1.001 | 0.999 | 0.999 | rearm |
+| quench_resistance, code 32 | at most 500 ohm | 152 | 169 | 161 | quench |
+| offset_sigma, 40 samples | at most 6 mV | | 4.16 | | offset |
+| threshold_noise, 40 samples | at least 10 | | 23.6 or more in 26 samples, 14 not run (pending) | | threshold |
+| threshold_pulse, 40 samples | at most 0.7 | | 0.363 at most in 26 samples, 14 not run (pending) | | threshold |
+| jitter (estimate from .noise) | at most 20 ps | 14.7 | 17.9 | 15.0 | jitter |
+| bias_accuracy, 15 uA code, 3 sigma of 40 | 14.1 to 15.9 uA | 14.70 to 15.29 | 14.67 to 15.35 | 14.77 to 15.30 | dac |
+| stability, Miller 0 to 3 | at least 55 deg | 103 to 112 | 123 to 134 | 92 to 101 | loop |
+| power, 10 MHz counts | at most 60 uW | 57.3 | | | power |
+| startup_spurious, startup_detect | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | startup |
+| stretch_33mhz (stretch) | 10 counts | 10 | 10 | 10 | fast_counting |
+| stretch_afterpulse (stretch) | 0 | 0 | 0 | 0 | afterpulse |
+| review_codes_counts, quench 1 to 127, bias 20 and 30 | 3 counts | 3 | 3 | 3 | review_train |
+| review_codes_peak_wire | at most 22 uA | 10.1 to 16.2 | 10.3 to 15.7 | 10.1 to 17.8 | review_train |
+| review_local_q, Miller 0 to 3 | at most 1 | 0.71 to 0.77 | 0.72 to 0.76 | 0.76 to 0.89 | loop |
+| review_amp_pole | at least 20 MHz | 184 | 151 | 261 | amp_ac |
+| holdoff_window, code 2 | 17 to 23 ns | 19.8 | 21.9 | 18.2 | timing |
+| blanking_window | 6 to 10 ns | 8.1 | 9.1 | 7.5 | timing |
+| steering_window | 3 to 5 ns | 4.0 | 4.6 | 3.6 | timing |
+
+The photon-to-count delay of the counting bench is 2.04 ns at tt, 2.19 ns
+at ss and 2.15 ns at ff, and the peak wire current during the 20 MHz train
+is 10.8 uA, 10.6 uA and 11.8 uA at the 10 uA code. The model, logic and
+flow rows are not built yet; they and every other open item are listed in
+signoff/pending.
+
+![Counting bench at tt, first photon](doc/img/counting_tt.png)
 
 ## 3 Building and testing
 
