@@ -232,3 +232,12 @@ absolute tolerances and a 10 ns largest step. The operating point of the
 photon benches runs with up to 500 Newton iterations, and the threshold
 bench, whose second reference and comparator add to that operating point,
 with a relative tolerance of 1e-3.
+
+7.6 Threshold samples that do not start idle
+--------------------------------------------
+In the threshold bench at ss, 14 of the 40 mismatch samples still fail
+to reach the idle operating point: 9 stop in ngspice and 5 start from its
+transient fallback with rdy low and no wire bias, which reads as a pulse
+of a few microvolts. Guesses, iteration limits and tolerances moved the
+failures between samples without removing them. The rows stay on the
+pending list with the figures of the 26 samples that start idle.
