@@ -11,7 +11,7 @@ iref     iref    0       1u
 riref    iref    0       1g
 
 * bias lines, as the macro makes them
-xbias vdd 0 iref vbp vbpc vbn vbnc vset vset_amp vthr rdy nwr_bias
+xbias vdd 0 iref vbp vbpc vbn vbnc vset vset_amp vthr rdy vbpd nwr_bias
 
 * codes: miller 1, quench 32 with q low
 vhigh    high    0       {vdd}
@@ -30,7 +30,7 @@ rquench0 0       qc0     1k
 xinput vdd 0 vbn q qc6 qc5 qc4 qc3 qc2 qc1 qc0 snspd nwr_input
 xamp   vdd 0 vbp vbpc vbnc snspd vservo vset_amp vamp nwr_amp
 xservo vdd 0 vbp vbn vamp vset miller1 miller0 vservo nwr_servo
-xcomp  vdd 0 vbp vbpc vamp vthr det nwr_comp
+xcomp  vdd 0 vbp vamp vthr det nwr_comp
 isignal 0      snspd dc 0 ac 1u
 iprobe  0      vamp  dc 0 ac 0
 cpad   snspd   0 100f

@@ -22,8 +22,8 @@ rref1  ref1  0    1g
 rref2  iref2 0    1g
 
 * blocks and loads
-x1 vdd1 0 iref1 vbp1 vbpc1 vbn1 vbnc1 vset1 vseta1 vthr1 rdy1 nwr_bias
-x2 vdd2 0 iref2 vbp2 vbpc2 vbn2 vbnc2 vset2 vseta2 vthr2 rdy2 nwr_bias
+x1 vdd1 0 iref1 vbp1 vbpc1 vbn1 vbnc1 vset1 vseta1 vthr1 rdy1 vbpd1 nwr_bias
+x2 vdd2 0 iref2 vbp2 vbpc2 vbn2 vbnc2 vset2 vseta2 vthr2 rdy2 vbpd2 nwr_bias
 crdy1  rdy1 0 20f
 crdy2  rdy2 0 20f
 

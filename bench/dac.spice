@@ -4,18 +4,21 @@ dac
 * ---------------------------------------------------------------------------
 
 .option method=gear reltol=1e-4
+.param vdd_bias_offset=0
 
 * supplies
 vsup   sup   0    {vdd}
 rsup   sup   vdd  1
 csup   vdd   0    1n
-vsupb  supb  0    {vdd_bias}
+vsupb  supb  0    {vdd_bias + vdd_bias_offset}
 rsupb  supb  vddb 1
 csupb  vddb  0    1n
 
-* reference, 1 uA with 1 Gohm
+* references, 1 uA with 1 Gohm, one for each DAC
 iref   iref  0    1u
 rref   iref  0    1g
+iref2  iref2 0    1u
+rref2  iref2 0    1g
 
 * codes, 30 on the first DAC and 20 on the second
 vhi    hi    0    {vdd}
@@ -40,10 +43,12 @@ vw15   w15   0    0.1
 vw10   w10   0    0.1
 
 * blocks
-x0 vdd 0 iref vbp vbpc vbn vbnc vset vseta vthr rdy nwr_bias
+x0 vdd 0 iref vbp vbpc vbn vbnc vset vseta vthr rdy vbpd nwr_bias
+x3 vdd 0 iref2 vbp2 vbpc2 vbn2 vbnc2 vset2 vseta2 vthr2 rdy2 vbpd2 nwr_bias
 crdy   rdy   0    20f
-x1 vdd vddb 0 vbp vbpc vbn a5 a4 a3 a2 a1 a0 s1 w15 nwr_dac
-x2 vdd vddb 0 vbp vbpc vbn b5 b4 b3 b2 b1 b0 s2 w10 nwr_dac
+crdy2  rdy2  0    20f
+x1 vdd vddb 0 vbp vbn vbpd a5 a4 a3 a2 a1 a0 s1 w15 nwr_dac
+x2 vdd vddb 0 vbp2 vbn2 vbpd2 b5 b4 b3 b2 b1 b0 s2 w10 nwr_dac
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ iref     iref    0       1u
 riref    iref    0       1g
 
 * bias lines, as the macro makes them
-xbias vdd 0 iref vbp vbpc vbn vbnc vset vset_amp vthr rdy nwr_bias
+xbias vdd 0 iref vbp vbpc vbn vbnc vset vset_amp vthr rdy vbpd nwr_bias
 
 * nominal miller code 1
 vcode1 code1 0 0

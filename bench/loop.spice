@@ -12,7 +12,7 @@ iref     iref    0       1u
 riref    iref    0       1g
 
 * bias lines, as the macro makes them
-xbias vdd 0 iref vbp vbpc vbn vbnc vset vset_amp vthr rdy nwr_bias
+xbias vdd 0 iref vbp vbpc vbn vbnc vset vset_amp vthr rdy vbpd nwr_bias
 
 * codes: miller code, quench 32 with q low
 vcode1   code1   0       {vdd*floor(miller/2)}
@@ -35,7 +35,7 @@ rquench0 0       qc0     1k
 xinput vdd 0 vbn q qc6 qc5 qc4 qc3 qc2 qc1 qc0 snspd nwr_input
 xamp   vdd 0 vbp vbpc vbnc snspd vservo vset_amp vamp nwr_amp
 xservo vdd 0 vbp vbn vbreak vset_in miller1 miller0 vservo nwr_servo
-xcomp  vdd 0 vbp vbpc vamp vthr det nwr_comp
+xcomp  vdd 0 vbp vamp vthr det nwr_comp
 cpad   snspd   0 100f
 cw_in  snspd   0 15f
 cw_out vamp    0 6f

@@ -11,37 +11,32 @@ comparator offset and hysteresis
 vsupply  supply  0     {vdd}
 rsupply  supply  vdd   1
 csupply  vdd     0     1n
+vcomp    vdd     vddc  0
 
-vbias    bias    0     {vdd}
-
-* bench reference units: 1 uA through kit diodes, 1 Gohm source resistance
-ibp      vbp     0     1u
-rbp      vbp     0     1g
-xbp      vbp     vbp   bias  bias   sg13_lv_pmos w=2u l=2u ng=1 m=1
-ibpc     vbpc    0     1u
-rbpc     vbpc    0     1g
-xbpc     vbpc    vbpc  bias  bias   sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+* bias lines and threshold tap from the macro's own reference block
+iref     iref    0     1u
+riref    iref    0     1g
+xbias    vdd 0 iref vbp vbpc vbn vbnc vset vset_amp vthr rdy vbpd nwr_bias
+crdy     rdy     0     20f
 
 * ---------------------------------------------------------------------------
 * Inputs
 * ---------------------------------------------------------------------------
 * slow triangle through vthr for the trip points, then an edge falling at
 * 0.2 V/ns from the 350 mV idle level to 150 mV below vthr for the delay
-vlevel   level   0     0.28
-rlevel   level   vthr  1k
 vsweep   sweep   0     pwl(0 0.35 0.5u 0.35 2.5u 0.21 4.5u 0.35 5u 0.35 5.0011u 0.13 5.03u 0.13 5.0315u 0.35)
 rsweep   sweep   vamp  1k
 
 * ---------------------------------------------------------------------------
 * Comparator and its latch load
 * ---------------------------------------------------------------------------
-x1       vdd 0 vbp vbpc vamp vthr det  nwr_comp
+x1       vddc 0 vbp vamp vthr det  nwr_comp
 xload1   0   det   0   0   sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xload2   vdd det   vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xload2   vddc det  vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 .control
 set num_threads=1
-save v(vamp) v(vthr) v(det) v(vdd) v(sweep) vsupply#branch
+save v(vamp) v(vthr) v(det) v(vdd) v(sweep) vcomp#branch
 tran 1n 5.04u
 
 let half = 0.5*v(vdd)[0]
@@ -54,8 +49,8 @@ echo "offset_mv = $&offset_mv"
 echo "hyst_mv = $&hyst_mv"
 
 * idle current with det low
-meas tran iidle avg i(vsupply) from=0.3u to=0.45u
-let idd_ua = -1e6*iidle
+meas tran iidle avg i(vcomp) from=0.3u to=0.45u
+let idd_ua = 1e6*iidle
 echo "idd_ua = $&idd_ua"
 
 * delay from the vthr crossing to det

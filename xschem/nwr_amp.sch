@@ -50,4 +50,4 @@ C {sg13g2_pr/rhigh.sym} 300 400 0 0 {name=Ro w=0.5e-6 l=10.15e-6 model=rhigh bod
 C {devices/lab_pin.sym} 300 370 0 0 {name=l21 lab=vamp}
 C {devices/lab_pin.sym} 300 430 0 0 {name=l22 lab=vset_amp}
 T {33 kohm: gain near 20 dB, pole above 100 MHz, local Q below 0.8; 66 kohm carried too much node noise to vamp at ss} 240 460 0 0 0.2 0.2 {}
-T {Assumed wire loads, added at the top level: vamp 3 fF, gate 2 fF, snspd 5 fF} -400 -300 0 0 0.25 0.25 {}
+T {Drawn cell: its wiring comes from the extracted layout; the top level adds only the routing between cells} -400 -300 0 0 0.25 0.25 {}

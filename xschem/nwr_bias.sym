@@ -33,6 +33,8 @@ L 7 80 120 100 120 {}
 T {vthr} 75 114 0 1 0.15 0.15 {}
 L 7 80 140 100 140 {}
 T {rdy} 75 134 0 1 0.15 0.15 {}
+L 7 80 160 100 160 {}
+T {vbpd} 75 154 0 1 0.15 0.15 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=iref dir=inout}
@@ -44,5 +46,6 @@ B 5 97.5 77.5 102.5 82.5 {name=vset dir=out}
 B 5 97.5 97.5 102.5 102.5 {name=vset_amp dir=out}
 B 5 97.5 117.5 102.5 122.5 {name=vthr dir=out}
 B 5 97.5 137.5 102.5 142.5 {name=rdy dir=out}
+B 5 97.5 157.5 102.5 162.5 {name=vbpd dir=inout}
 T {@symname} -40 -40 0 0 0.2 0.2 {}
 T {@name} -40 -60 0 0 0.2 0.2 {}

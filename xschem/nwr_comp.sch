@@ -5,26 +5,19 @@ V {}
 S {}
 E {}
 T {nwr_comp.sch   hysteretic threshold comparator} -400 -560 0 0 0.4 0.4 {}
-T {Estimated wire loads, added at the top level: vamp 5 fF, det 3 fF} -400 -500 0 0 0.25 0.25 {}
+T {Drawn cell: its wiring comes from the extracted layout; the top level adds only the routing between cells} -400 -500 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -600 -320 0 0 {name=p3 lab=vbp}
-C {devices/ipin.sym} -600 -280 0 0 {name=p4 lab=vbpc}
 C {devices/ipin.sym} -600 -240 0 0 {name=p5 lab=vamp}
 C {devices/ipin.sym} -600 -200 0 0 {name=p6 lab=vthr}
 C {devices/opin.sym} -600 -160 0 0 {name=p7 lab=det}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT l=2u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {6 bias units, 6 uA tail} -60 70 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=tc}
+T {6 bias units, 6 uA tail; no cascode, which had 25 mV across it at ss} -60 70 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=tail}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MTC l=0.5u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {cascode of the 6 tail units} 240 70 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l5 lab=tail}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=vbpc}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l7 lab=tc}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CT model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 T {0.6 pF holds the tail during the edge, so M1 current grows past the tail current} 540 70 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l9 lab=tail}

@@ -21,14 +21,11 @@ L 7 -80 40 -60 40 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=vbp dir=in}
 T {vbp} -55 34 0 0 0.15 0.15 {}
 L 7 -80 60 -60 60 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=vbpc dir=in}
-T {vbpc} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=vamp dir=in}
+T {vamp} -55 54 0 0 0.15 0.15 {}
 L 7 -80 80 -60 80 {}
-B 5 -82.5 77.5 -77.5 82.5 {name=vamp dir=in}
-T {vamp} -55 74 0 0 0.15 0.15 {}
-L 7 -80 100 -60 100 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=vthr dir=in}
-T {vthr} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vthr dir=in}
+T {vthr} -55 74 0 0 0.15 0.15 {}
 L 7 80 120 60 120 {}
 B 5 77.5 117.5 82.5 122.5 {name=det dir=out}
 T {det} 15 114 0 0 0.15 0.15 {}

@@ -20,9 +20,9 @@ T {vss} -75 34 0 0 0.15 0.15 {}
 L 7 -100 60 -80 60 {}
 T {vbp} -75 54 0 0 0.15 0.15 {}
 L 7 -100 80 -80 80 {}
-T {vbpc} -75 74 0 0 0.15 0.15 {}
+T {vbn} -75 74 0 0 0.15 0.15 {}
 L 7 -100 100 -80 100 {}
-T {vbn} -75 94 0 0 0.15 0.15 {}
+T {vbpd} -75 94 0 0 0.15 0.15 {}
 L 7 -100 120 -80 120 {}
 T {bias5} -75 114 0 0 0.15 0.15 {}
 L 7 -100 140 -80 140 {}
@@ -43,8 +43,8 @@ B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 B 5 -102.5 17.5 -97.5 22.5 {name=vdd_bias dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=vss dir=inout}
 B 5 -102.5 57.5 -97.5 62.5 {name=vbp dir=in}
-B 5 -102.5 77.5 -97.5 82.5 {name=vbpc dir=in}
-B 5 -102.5 97.5 -97.5 102.5 {name=vbn dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=vbn dir=in}
+B 5 -102.5 97.5 -97.5 102.5 {name=vbpd dir=inout}
 B 5 -102.5 117.5 -97.5 122.5 {name=bias5 dir=in}
 B 5 -102.5 137.5 -97.5 142.5 {name=bias4 dir=in}
 B 5 -102.5 157.5 -97.5 162.5 {name=bias3 dir=in}

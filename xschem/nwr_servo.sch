@@ -152,4 +152,4 @@ C {devices/lab_pin.sym} 280 2000 0 0 {name=l82 lab=miller1}
 C {devices/lab_pin.sym} 320 2030 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 320 2000 0 0 {name=l84 lab=vss}
 T {code inverter} 240 2060 0 0 0.2 0.2 {}
-T {Assumed wire loads, added at the top level: vamp 3 fF, vservo 2 fF} -400 -300 0 0 0.25 0.25 {}
+T {Drawn cell: its wiring comes from the extracted layout; the top level adds only the routing between cells} -400 -300 0 0 0.25 0.25 {}
