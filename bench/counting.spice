@@ -6,6 +6,7 @@ counting: 10 photons at 20 MHz, 10 uA bias, 20 ns hold-off
 .include $ROOT/bench/snspd.spice
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/idle.spice
+.include $ROOT/bench/wire_idle.spice
 .option method=gear reltol=1e-4
 
 vsup  vdd_in      0 {vdd}

@@ -6,6 +6,7 @@ fast counting: 10 photons at 33 MHz with a 15 ns hold-off
 .include $ROOT/bench/snspd.spice
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/idle.spice
+.include $ROOT/bench/wire_idle.spice
 .option method=gear reltol=1e-4
 
 vsup  vdd_in      0 {vdd}

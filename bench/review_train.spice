@@ -6,6 +6,7 @@ review train: three photons at a chosen bias and quench code
 .include $ROOT/bench/snspd.spice
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/idle.spice
+.include $ROOT/bench/wire_idle.spice
 .option method=gear reltol=1e-4
 
 vsup  vdd_in      0 {vdd}

@@ -2,6 +2,9 @@
 * snspd.spice   electrothermal nanowire for the benches
 * ---------------------------------------------------------------------------
 * Bench code, not part of the macro. A photon is a pulse of 1 V on trig.
+* A trig held below -0.5 V holds the wire superconducting, so that a bench
+* can choose the wire's state at an operating point, where both the
+* superconducting and the latched state are solutions.
 
 .subckt snspd pin trig vss lk=50n rhot=10k icrit=22u iheal=2u theal=100p
 + tset=3p tsnap=5p hmin=0.01
@@ -23,10 +26,12 @@ bstate vss h i = 1p * (
 + - (1 - v(held)) * v(h) * ( v(warm) / {theal} + (1 - v(warm)) / {tsnap} ) )
 bwarm warm vss v = 0.5 * (1 + tanh((v(h) - {hmin}) / 1m))
 bover over vss v = 0.5 * (1 + tanh((abs(i(vwire)) - {iheal}) / 20n))
-bheld held vss v = max(max(0.5 * (1 + tanh((v(trig) - 0.5) / 50m)),
+bcalm calm vss v = 0.5 * (1 + tanh((-v(trig) - 0.5) / 50m))
+bheld held vss v = (1 - v(calm)) * max(max(0.5 * (1 + tanh((v(trig) - 0.5) / 50m)),
 +                          0.5 * (1 + tanh((abs(i(vwire)) - {icrit}) / 50n))),
 +                      v(warm) * v(over))
 rwarm warm vss 1g
 rover over vss 1g
+rcalm calm vss 1g
 rheld held vss 1g
 .ends snspd

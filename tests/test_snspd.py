@@ -49,3 +49,23 @@ def test_shunt_without_bias_heals(tmp_path, rshunt):
     assert figures["h_shunt"] < 0.01
     assert figures["h_end"] < 0.01
     assert figures["wire_end"] == pytest.approx(10e-6, rel=0.05)
+
+
+def test_negative_trigger_holds_the_wire_superconducting(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    shutil.copy(ROOT / "tests" / "cases" / "snspd_calm.spice", tmp_path / "case.spice")
+    shutil.copy(MODEL, tmp_path / "snspd.spice")
+    done = subprocess.run(["ngspice", "-b", "case.spice"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = {}
+    for name in ("h_latched", "h_end", "wire_end", "h_calm", "h_held"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", done.stdout, re.MULTILINE)
+        assert match, f"{name} missing from the ngspice output"
+        figures[name] = float(match.group(1))
+    assert figures["h_latched"] > 0.5
+    assert figures["h_end"] < 0.01
+    assert figures["wire_end"] == pytest.approx(10e-6, rel=0.05)
+    assert figures["h_calm"] < 0.01
+    assert figures["h_held"] > 0.99

@@ -3,11 +3,13 @@
 # ---------------------------------------------------------------------------
 """Counts, latch state, delays and wire figures of a photon train.
 
-Reads the table that a photon bench writes (time, trig, count, vdd, the
-hotspot state h, the wire current, snspd, vamp, blank and the nominal bias
-current of the code) and prints one line 'name = number' a figure.  The
-wire counts as latched when, 100 ns after the last photon, its hotspot is
-still open or it carries less than 80% of the code's nominal current.
+Reads the table that a photon bench writes (time, trig, count, vdd, rdy,
+the hotspot state h, the wire current, snspd, vamp, blank and the nominal
+bias current of the code) and prints one line 'name = number' a figure.
+The wire counts as latched when, 100 ns after the last photon, its hotspot
+is still open or it carries less than 80% of the code's nominal current.
+The macro counts as ready when, just before the first photon, rdy is high
+and the wire carries its code current within 5%.
 """
 
 import os
@@ -18,6 +20,8 @@ from .waves import WaveError, column, read_table
 
 HEAL_LEVEL = 0.01
 REBIAS_SHARE = 0.8
+READY_TOLERANCE = 0.05
+READY_LEAD = 0.1e-9
 LATCH_CHECK_DELAY = 100e-9
 BIAS_WINDOW = 5e-9
 PEAK_WINDOW = 5e-9
@@ -34,6 +38,7 @@ def figures(table, startup=False):
     node = column(table, "snspd")
     vamp = column(table, "vamp")
     blank = column(table, "blank")
+    ready_line = column(table, "rdy")
     nominal = column(table, "nominal")[0]
     if nominal <= 0:
         raise WaveError("the nominal bias current must be positive")
@@ -47,6 +52,9 @@ def figures(table, startup=False):
 
     first, last = photons[0], photons[-1]
     bias = max(pulses.window(time, wire, first - BIAS_WINDOW, first - 0.1e-9))
+    before = first - READY_LEAD
+    ready = int(pulses.value_at(time, ready_line, before) > 0.5 * vdd
+                and abs(pulses.value_at(time, wire, before) - nominal) <= READY_TOLERANCE * nominal)
     check = last + LATCH_CHECK_DELAY
     if check > time[-1]:
         raise WaveError("the record ends before the latch check")
@@ -77,6 +85,7 @@ def figures(table, startup=False):
         "counts": len(counts),
         "extra_counts": len(counts) - len(photons),
         "latched": latched,
+        "ready": ready,
         "bias_ua": bias * 1e6,
         "wire_end_ua": wire_end * 1e6,
         "peak_wire_ua": max(pulses.window(time, wire, first, time[-1])) * 1e6,
