@@ -1,30 +1,110 @@
-jitter: noise at vamp over the slope at the threshold crossing
+jitter: noise at the threshold crossing over the slope there
 * ---------------------------------------------------------------------------
 * jitter.spice   jitter estimate from .noise and the crossing slope
 * ---------------------------------------------------------------------------
 * An estimate: ngspice has no periodic noise and its devices are silent in
-* transient. The noise is that of the idle front end (quench open), the
-* slope that of one photon's pulse at the crossing of vthr.
+* transient. The noise at vamp is taken with the quench open, once with the
+* wire idle and once with the hotspot held resistive as it is at the
+* crossing, and the larger is kept. The comparator's input noise and the
+* noise of vthr add in rss. The slope is that of one photon's pulse where
+* vamp crosses vthr.
 .include $ROOT/spice/nwr_top.spice
 .include $ROOT/bench/snspd.spice
 .include $ROOT/bench/fixture.spice
 .include $ROOT/bench/idle.spice
+.include $ROOT/bench/wire_idle.spice
 .option method=gear reltol=1e-4
 
 vsup  vdd_in      0 {vdd}
 vsupb vdd_bias_in 0 {vdd_bias}
 
-* one photon at 100 ns
-vtrig trig 0 pulse(0 1 100n 20p 20p 60p 1u 1) ac 1
+* trig: the photon at 100 ns, plus vhold (1 V holds the hotspot resistive),
+* plus vcalm (-1 V holds the wire superconducting at the operating point)
+vtrig trig  held  pulse(0 1 100n 20p 20p 60p 1u 1) ac 1
+vhold held  quiet 0
+vcalm quiet 0     -1
 xb vdd_in vdd_bias_in trig count snspd readout_fixture bias=20 quench=32 miller=1 holdoff=2
+
+* comparator copy held at its falling trip point, with its own reference
+rsup2  vdd_in  vdd2  1
+csup2  vdd2    0     1n
+iref2  iref2   0     1u
+riref2 iref2   0     1g
+xbias2 vdd2 0 iref2 vbp2 vbpc2 vbn2 vbnc2 vset2 vset_amp2 vthr2 rdy2 vbpd2 nwr_bias
+xcomp2 vdd2 0 vbp2 vin2 vthr2 det2 nwr_comp
+cdet2  det2    0     5f
+vin2   vin2    0     0.3 ac 1
 
 .control
 set num_threads=1
-noise v(xb.xdut.vamp) vtrig dec 20 1k 10g
-let noise_mv = sqrt(onoise_total^2) * 1e3
-echo "noise_mv = $&noise_mv"
-save v(xb.xdut.vamp) v(xb.xdut.vthr)
+set filetype=ascii
+
+* ---------------------------------------------------------------------------
+* Noise at vamp, wire idle and hotspot resistive
+* ---------------------------------------------------------------------------
+op
+let ready_op = (v(xb.xdut.rdy) gt 0.5 * v(xb.vdd)) * (v(xb.xwire.h) lt 0.01) * (v(xb.xdut.q) lt 0.5 * v(xb.vdd))
+echo "ready_op = $&ready_op"
+noise v(xb.xdut.vamp) vtrig dec 20 1k 10g 1
+let noise_idle_mv = onoise_total * 1e3
+echo "noise_idle_mv = $&noise_idle_mv"
+write noise_idle.raw
+
+alter vcalm dc = 0
+alter vhold dc = 1
+op
+let hot = v(xb.xwire.h)
+echo "hotspot_state = $&hot"
+noise v(xb.xdut.vamp) vtrig dec 20 1k 10g 1
+let noise_hot_mv = onoise_total * 1e3
+echo "noise_hot_mv = $&noise_hot_mv"
+write noise_hot.raw
+
+* ---------------------------------------------------------------------------
+* Noise of vthr, wire idle
+* ---------------------------------------------------------------------------
+alter vhold dc = 0
+alter vcalm dc = -1
+noise v(xb.xdut.vthr) vtrig dec 20 1k 10g
+let vthr_noise_mv = onoise_total * 1e3
+echo "vthr_noise_mv = $&vthr_noise_mv"
+
+* ---------------------------------------------------------------------------
+* Comparator input noise at its falling trip point
+* ---------------------------------------------------------------------------
+* The copy's input falls until det2 trips; the noise at its first stage
+* output o, just above that point, is referred back by the gain there.
+op
+let top = v(vthr2) + 20m
+let bottom = v(vthr2) - 20m
+set top_value = "$&top"
+set bottom_value = "$&bottom"
+dc vin2 $top_value $bottom_value -0.1m
+let half = 0.5 * v(vdd2)[0]
+meas dc trip2 when v(det2)=$&half rise=1
+let just_above = trip2 + 0.3m
+set input_value = "$&just_above"
+alter vin2 dc = $input_value
+noise v(xcomp2.o) vin2 dec 20 1k 10g
+let comp_out_mv = onoise_total * 1e3
+set comp_out = "$&comp_out_mv"
+ac lin 1 1k 1k
+let comp_gain = abs(v(xcomp2.o))
+let comp_noise_mv = $comp_out / comp_gain
+echo "comp_gain = $&comp_gain"
+echo "comp_noise_mv = $&comp_noise_mv"
+
+* ---------------------------------------------------------------------------
+* Slope of one photon's pulse at the crossing of vthr
+* ---------------------------------------------------------------------------
+alter vcalm dc = 0
+alter vin2 dc = 0.3
+save v(xb.xdut.vamp) v(xb.xdut.vthr) v(xb.xdut.rdy) v(xb.vdd) i(v.xb.xwire.vwire)
 tran 10p 130n 0 20p
+meas tran rdy_before find v(xb.xdut.rdy) at=99.9n
+meas tran wire_before find i(v.xb.xwire.vwire) at=99.9n
+let ready = (rdy_before gt 0.5 * v(xb.vdd)[0]) * (abs(wire_before - 10u) le 0.5u)
+echo "ready = $&ready"
 let gap = v(xb.xdut.vamp) - v(xb.xdut.vthr)
 let fall = deriv(v(xb.xdut.vamp))
 meas tran tcross when gap=0 fall=1 from=100n

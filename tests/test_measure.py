@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from nwr import loop, noise, photons, pulses
+from nwr import headroom, loop, noise, photons, pulses
 from nwr.waves import WaveError, read_table
 
 
@@ -134,7 +134,8 @@ def test_pole_pair_q(q):
 
 def photon_table(count_up, count_down, photon_times, stop=400e-9, wire_after=10e-6, state_after=0.0):
     step = 0.05e-9
-    table = {name: [] for name in ("time", "trig", "count", "vdd", "h", "wire", "snspd", "vamp", "blank", "nominal")}
+    table = {name: [] for name in ("time", "trig", "count", "vdd", "rdy", "h", "wire", "snspd", "vamp", "blank",
+                                   "nominal")}
     time = 0.0
     while time <= stop:
         trig = 1.0 if any(p <= time < p + 0.1e-9 for p in photon_times) else 0.0
@@ -145,6 +146,7 @@ def photon_table(count_up, count_down, photon_times, stop=400e-9, wire_after=10e
         table["trig"].append(trig)
         table["count"].append(count)
         table["vdd"].append(1.2)
+        table["rdy"].append(1.2)
         table["h"].append(state_after if time > photon_times[-1] + 50e-9 else 0.0)
         table["wire"].append(wire_after if time > photon_times[0] + 30e-9 else 10e-6)
         table["snspd"].append(node)
@@ -238,24 +240,105 @@ def test_main_fails_on_a_missing_table(tmp_path, capsys):
 
 # jitter from a bench log
 
+def summary_text(values, names=None):
+    names = names or ["onoise_total", "onoise_total_m1", "onoise_total_m1_flicker",
+                      "onoise_total_m1_thermal", "onoise_total_r2", "onoise_total_r2_thermal"]
+    lines = ["Title: test", "Plotname: Integrated Noise", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\tv({name})\tvoltage" for index, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{values[0]}"] + [f"\t{value}" for value in values[1:]]
+    return "\n".join(lines) + "\n"
+
+
+JITTER_LOG = ("noise_idle_mv = 1.5\nnoise_hot_mv = 2.0\ncomp_noise_mv = 0.3\n"
+              "vthr_noise_mv = 0.2\nother = 5\nslope_v_per_ns = 0.25\n")
+
+
+def write_bench_folder(folder, log=JITTER_LOG, summary=None):
+    (folder / "run.log").write_text(log)
+    summary = summary or summary_text([5e-3, 4e10, 3.2e-3, 2.4e-3, 3e10, 3e-3])
+    (folder / "noise_hot.raw").write_text(summary)
+    (folder / "noise_idle.raw").write_text(summary_text([1.5e-3, 1e7, 1e-3, 0, 1.1e7, 1.118034e-3]))
+
+
 def test_jitter_from_log(tmp_path, capsys):
-    log = tmp_path / "run.log"
-    log.write_text("noise_mv = 2.0\nother = 5\nslope_v_per_ns = 0.25\n")
-    assert noise.main(["jitter", str(log)]) == 0
-    assert capsys.readouterr().out.strip() == "rms_ps = 8"
+    write_bench_folder(tmp_path)
+    assert noise.main(["jitter", str(tmp_path / "run.log")]) == 0
+    output = capsys.readouterr().out
+    total = math.sqrt(2.0 ** 2 + 0.3 ** 2 + 0.2 ** 2)
+    assert f"total_noise_mv = {total:.6g}" in output
+    assert f"rms_ps = {total / 0.25:.6g}" in output
+    assert "noise_mv = 2" in output
+    assert output.index("m1") < output.index("r2")
+
+
+def test_jitter_keeps_the_larger_state(tmp_path, capsys):
+    write_bench_folder(tmp_path, log=JITTER_LOG.replace("noise_idle_mv = 1.5", "noise_idle_mv = 2.5"))
+    assert noise.main(["jitter", str(tmp_path / "run.log")]) == 0
+    assert "noise_mv = 2.5" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("text", [
-    "noise_mv = 2.0\n",
-    "noise_mv = 2.0\nslope_v_per_ns = x\n",
-    "noise_mv = 2.0\nslope_v_per_ns = 0.2\nslope_v_per_ns = 0.3\n",
-    "noise_mv = nan\nslope_v_per_ns = 0.2\n",
-    "noise_mv = 2.0\nslope_v_per_ns = 0\n",
+    "noise_idle_mv = 1.0\nnoise_hot_mv = 2.0\n",
+    JITTER_LOG.replace("slope_v_per_ns = 0.25", "slope_v_per_ns = x"),
+    JITTER_LOG + "slope_v_per_ns = 0.3\n",
+    JITTER_LOG.replace("comp_noise_mv = 0.3", "comp_noise_mv = nan"),
+    JITTER_LOG.replace("slope_v_per_ns = 0.25", "slope_v_per_ns = 0"),
+    JITTER_LOG.replace("vthr_noise_mv = 0.2", "vthr_noise_mv = -0.2"),
 ])
 def test_jitter_log_garbled(tmp_path, text):
-    log = tmp_path / "run.log"
-    log.write_text(text)
-    assert noise.main(["jitter", str(log)]) == 1
+    write_bench_folder(tmp_path, log=text)
+    assert noise.main(["jitter", str(tmp_path / "run.log")]) == 1
+
+
+def test_jitter_needs_the_summary(tmp_path):
+    write_bench_folder(tmp_path)
+    (tmp_path / "noise_hot.raw").unlink()
+    assert noise.main(["jitter", str(tmp_path / "run.log")]) == 1
+
+
+def test_contributions_in_both_orders():
+    first = noise.contributions(noise.read_summary(summary_text([5e-3, 4e10, 3.2e-3, 2.4e-3, 3e10, 3e-3])))
+    second = noise.contributions(noise.read_summary(summary_text([5e-3, 3e10, 3e-3, 0, 4e10, 4e-3])))
+    assert [name for name, _ in first] == ["m1", "r2"]
+    assert [value for _, value in first] == pytest.approx([4e-3, 3e-3])
+    assert [name for name, _ in second] == ["r2", "m1"]
+    assert [value for _, value in second] == pytest.approx([4e-3, 3e-3])
+
+
+def test_repeated_sources_add_in_power():
+    names = ["onoise_total", "onoise_total_m1", "onoise_total_m1_flicker", "onoise_total_m1_flicker"]
+    summary = noise.read_summary(summary_text([5e-3, 1.0, 3e-3, 4e-3], names=names))
+    assert noise.contributions(summary) == [("m1", pytest.approx(5e-3))]
+
+
+def test_sources_that_miss_the_total_fail():
+    summary = noise.read_summary(summary_text([9e-3, 4e10, 3.2e-3, 2.4e-3, 3e10, 3e-3]))
+    with pytest.raises(ValueError):
+        noise.contributions(summary)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    summary_text([5e-3, 4e-3, 3.9e-3, 0.5e-3, 3e-3]),
+    summary_text([5e-3, 4e-3, 3.9e-3, 0.5e-3, 3e-3, "x"]),
+    summary_text([5e-3, 4e-3, 3.9e-3, 0.5e-3, 3e-3, 3e-3]).replace("No. Points: 1", "No. Points: 2"),
+])
+def test_garbled_summaries_fail(text):
+    with pytest.raises(ValueError):
+        noise.read_summary(text)
+
+
+def test_names_with_spaces():
+    names = ["onoise_total", "onoise_total_r1", "onoise_total_r1_body 1/f noise", "onoise_total_r1_body thermal noise"]
+    summary = noise.read_summary(summary_text([5e-3, 1e9, 3e-3, 4e-3], names=names))
+    assert noise.contributions(summary) == [("r1", pytest.approx(5e-3))]
+
+
+def test_summary_without_device_totals_fails():
+    summary = noise.read_summary(summary_text([4e-3, 4e-3], names=["onoise_total", "onoise_total_m1"]))
+    with pytest.raises(ValueError):
+        noise.contributions(summary)
 
 
 def test_startup_split_at_the_last_photon():
@@ -272,3 +355,71 @@ def test_a_wire_without_bias_counts_as_latched():
     table = photon_table([101.8e-9, 151.8e-9], [121.8e-9, 171.8e-9], photon_times, wire_after=0.0)
     table["wire"] = [0.0] * len(table["wire"])
     assert photons.figures(table)["latched"] == 1
+
+
+def test_ready_before_the_first_photon():
+    photon_times = [100e-9, 150e-9]
+    table = photon_table([101.8e-9, 151.8e-9], [121.8e-9, 171.8e-9], photon_times)
+    assert photons.figures(table)["ready"] == 1
+
+
+def test_not_ready_while_rdy_is_low():
+    photon_times = [100e-9, 150e-9]
+    table = photon_table([101.8e-9, 151.8e-9], [121.8e-9, 171.8e-9], photon_times)
+    table["rdy"] = [0.0 if time < 120e-9 else 1.2 for time in table["time"]]
+    assert photons.figures(table)["ready"] == 0
+
+
+@pytest.mark.parametrize("share, ready", [(0.9, 0), (0.97, 1), (1.03, 1), (1.1, 0)])
+def test_ready_needs_the_code_current(share, ready):
+    photon_times = [100e-9, 150e-9]
+    table = photon_table([101.8e-9, 151.8e-9], [121.8e-9, 171.8e-9], photon_times)
+    table["wire"] = [10e-6 * share if time < 100e-9 else value for time, value in zip(table["time"], table["wire"])]
+    assert photons.figures(table)["ready"] == ready
+
+
+def test_a_table_without_rdy_fails():
+    photon_times = [100e-9, 150e-9]
+    table = photon_table([101.8e-9, 151.8e-9], [121.8e-9, 171.8e-9], photon_times)
+    del table["rdy"]
+    with pytest.raises(WaveError):
+        photons.figures(table)
+
+
+# headroom
+
+HEADROOM_LOG = ("vamp_base_mv = 407\n"
+                "headroom xamp.xm1 0.165 0.095\n"
+                "headroom xcomp.xmt 0.235 0.141\n"
+                "headroom xdac.xmc4 -0.79 -0.10\n")
+
+
+def test_headroom_margins_and_worst(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text(HEADROOM_LOG)
+    assert headroom.main(["headroom", str(log)]) == 0
+    output = capsys.readouterr().out
+    assert "margin_xamp_xm1_mv = 70" in output
+    assert "margin_xdac_xmc4_mv = 690" in output
+    assert "worst_margin_mv = 70" in output
+    assert "worst device: xamp.xm1" in output
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_headroom_worst_in_both_orders(order):
+    lines = ["headroom a 0.30 0.10", "headroom b 0.20 0.15"]
+    margins = headroom.read_margins("\n".join(lines if order else lines[::-1]))
+    assert min(margins, key=margins.get) == "b"
+    assert margins["b"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("text", [
+    "vamp_base_mv = 407\n",
+    "headroom xamp.xm1 0.165\n",
+    "headroom xamp.xm1 0.165 x\n",
+    "headroom xamp.xm1 0.165 0.1\nheadroom xamp.xm1 0.17 0.1\n",
+])
+def test_headroom_garbled(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    assert headroom.main(["headroom", str(log)]) == 1
