@@ -39,6 +39,10 @@ cw_out vamp    0 6f
 cdet   det     0 5f
 
 .option method=gear reltol=1e-4
+* The power-on timer's positive feedback stalls gmin and source stepping
+* at some slow corners; these guesses start it expired.
+.nodeset v(xbias.tcap)={vdd} v(xbias.tb)=0 v(xbias.treset)=0
+
 .control
 set num_threads=1
 save v(snspd) v(vamp)

@@ -50,6 +50,11 @@ crdy2  rdy2  0    20f
 x1 vdd vddb 0 vbp vbn vbpd a5 a4 a3 a2 a1 a0 s1 w15 nwr_dac
 x2 vdd vddb 0 vbp2 vbn2 vbpd2 b5 b4 b3 b2 b1 b0 s2 w10 nwr_dac
 
+* The power-on timer's positive feedback stalls gmin and source stepping
+* at some slow corners; these guesses start it expired.
+.nodeset v(x0.tcap)={vdd} v(x0.tb)=0 v(x0.treset)=0
++ v(x3.tcap)={vdd} v(x3.tb)=0 v(x3.treset)=0
+
 .control
 set num_threads=1
 op

@@ -25,7 +25,8 @@
 .nodeset v(xb.xdut.vservo)=0.35 v(xb.xdut.vamp)=0.36 v(xb.xdut.rdy)={vdd}
 + v(xb.xdut.vbp)={vdd - 0.5} v(xb.iref)={vdd - 0.5} v(xb.xdut.vbpd)={vdd_bias - 0.5}
 + v(xb.xdut.vbpc)={vdd - 0.9} v(xb.xdut.vbn)=0.35 v(xb.xdut.vbnc)=0.57
-+ v(xb.xdut.xbias.tcap)={vdd} v(xb.xdut.xlatch.qi)=0
++ v(xb.xdut.xbias.tcap)={vdd} v(xb.xdut.xbias.tb)=0 v(xb.xdut.xbias.treset)=0
++ v(xb.xdut.xlatch.qi)=0
 + v(snspd)=0 v(xb.xdut.vset)=0.36
 + v(xb.xdut.vset_amp)=0.36 v(xb.xdut.vthr)=0.29 v(xb.xdut.det)=0
 + v(xb.xdut.q)=0 v(xb.xdut.steer)=0 v(xb.xdut.blank)=0 v(xb.xdut.rst)=0

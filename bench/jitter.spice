@@ -33,32 +33,48 @@ riref2 iref2   0     1g
 xbias2 vdd2 0 iref2 vbp2 vbpc2 vbn2 vbnc2 vset2 vset_amp2 vthr2 rdy2 vbpd2 nwr_bias
 xcomp2 vdd2 0 vbp2 vin2 vthr2 det2 nwr_comp
 cdet2  det2    0     5f
+.nodeset v(xbias2.tcap)={vdd} v(xbias2.tb)=0 v(xbias2.treset)=0
 vin2   vin2    0     0.3 ac 1
 
 .control
 set num_threads=1
+
+* Where gmin and source stepping miss the operating point, as they do in
+* about a quarter of the mismatch samples at ss, ngspice falls back to a
+* transient from power-up. It runs 200 us, long enough for the power-on
+* timer to run out, in 10 ns steps with tight tolerances, which carry it
+* through the rdy edge. The tolerances and the long fallback hold for the
+* noise analyses only.
+optran 1 1 1 10n 200u 0
+option abstol=1e-11 vntol=1e-5 chgtol=1e-15
 set filetype=ascii
 
 * ---------------------------------------------------------------------------
 * Noise at vamp, wire idle and hotspot resistive
 * ---------------------------------------------------------------------------
 op
-let ready_op = (v(xb.xdut.rdy) gt 0.5 * v(xb.vdd)) * (v(xb.xwire.h) lt 0.01) * (v(xb.xdut.q) lt 0.5 * v(xb.vdd))
-echo "ready_op = $&ready_op"
+let idle_ok = (v(xb.xdut.rdy) gt 0.5 * v(xb.vdd)) * (v(xb.xwire.h) lt 0.01) * (v(xb.xdut.q) lt 0.5 * v(xb.vdd))
+set idle_ok_value = "$&idle_ok"
 noise v(xb.xdut.vamp) vtrig dec 20 1k 10g 1
 let noise_idle_mv = onoise_total * 1e3
 echo "noise_idle_mv = $&noise_idle_mv"
 write noise_idle.raw
 
+* A transient from power-up with the hotspot held resistive would count
+* the wire again and again, so the hot state keeps the short fallback and
+* its operating point is checked instead.
+optran 1 1 1 100n 10u 0
 alter vcalm dc = 0
 alter vhold dc = 1
 op
-let hot = v(xb.xwire.h)
-echo "hotspot_state = $&hot"
+let hot_ok = (v(xb.xdut.rdy) gt 0.5 * v(xb.vdd)) * (v(xb.xwire.h) gt 0.99) * (v(xb.xdut.q) lt 0.5 * v(xb.vdd))
+let ready_op = $idle_ok_value * hot_ok
+echo "ready_op = $&ready_op"
 noise v(xb.xdut.vamp) vtrig dec 20 1k 10g 1
 let noise_hot_mv = onoise_total * 1e3
 echo "noise_hot_mv = $&noise_hot_mv"
 write noise_hot.raw
+optran 1 1 1 10n 200u 0
 
 * ---------------------------------------------------------------------------
 * Noise of vthr, wire idle
@@ -99,6 +115,9 @@ echo "comp_noise_mv = $&comp_noise_mv"
 * ---------------------------------------------------------------------------
 alter vcalm dc = 0
 alter vin2 dc = 0.3
+* The transient starts from .ic, so the default short fallback is kept.
+optran 1 1 1 100n 10u 0
+option abstol=1e-12 vntol=1e-6 chgtol=1e-14
 save v(xb.xdut.vamp) v(xb.xdut.vthr) v(xb.xdut.rdy) v(xb.vdd) i(v.xb.xwire.vwire)
 tran 10p 130n 0 20p
 meas tran rdy_before find v(xb.xdut.rdy) at=99.9n

@@ -50,6 +50,10 @@ cinject inject vbreak 1e-21
 vinject inject 0      0 ac 0
 
 .option method=gear reltol=1e-4
+* The power-on timer's positive feedback stalls gmin and source stepping
+* at some slow corners; these guesses start it expired.
+.nodeset v(xbias.tcap)={vdd} v(xbias.tb)=0 v(xbias.treset)=0
+
 .control
 set num_threads=1
 save v(vamp) v(vbreak) v(vset) v(vset_in)

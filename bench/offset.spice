@@ -34,6 +34,10 @@ x1       vddc 0 vbp vamp vthr det  nwr_comp
 xload1   0   det   0   0   sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xload2   vddc det  vddc vddc sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
+* The power-on timer's positive feedback stalls gmin and source stepping
+* at some slow corners; these guesses start it expired.
+.nodeset v(xbias.tcap)={vdd} v(xbias.tb)=0 v(xbias.treset)=0
+
 .control
 set num_threads=1
 save v(vamp) v(vthr) v(det) v(vdd) v(sweep) vcomp#branch

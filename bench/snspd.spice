@@ -16,14 +16,17 @@ lbond pin a   1n
 * kinetic inductance and hotspot
 lkin  a   b   {lk}
 vwire b   c   0
-bhot  c   vss v = {rhot} * v(h) * i(vwire)
+* The state and the current are clamped to their physical ranges, because
+* an iterate far outside them overflowed the product in gmin stepping.
+bhot  c   vss v = {rhot} * min(max(v(h), 0), 1) * min(max(i(vwire), -1m), 1m)
 
 * hotspot state h, from 0 (superconducting) to 1 (resistive)
 * The switching terms are smooth steps, because hard ones stall the time step.
 ch    h   vss 1p
 bstate vss h i = 1p * (
-+   v(held) * (1 - v(h)) / {tset}
-+ - (1 - v(held)) * v(h) * ( v(warm) / {theal} + (1 - v(warm)) / {tsnap} ) )
++   min(max(v(held), 0), 1) * (1 - v(h)) / {tset}
++ - (1 - min(max(v(held), 0), 1)) * v(h)
++   * ( min(max(v(warm), 0), 1) / {theal} + (1 - min(max(v(warm), 0), 1)) / {tsnap} ) )
 bwarm warm vss v = 0.5 * (1 + tanh((v(h) - {hmin}) / 1m))
 bover over vss v = 0.5 * (1 + tanh((abs(i(vwire)) - {iheal}) / 20n))
 bcalm calm vss v = 0.5 * (1 + tanh((-v(trig) - 0.5) / 50m))
