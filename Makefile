@@ -6,9 +6,13 @@ export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES   := nwr_bias nwr_dac nwr_input nwr_amp nwr_servo nwr_comp nwr_latch nwr_delay
+CORE     := nwr_amp nwr_servo nwr_comp
 NETDIR   := build/netlist
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
+GDSDIR   := build/layout
+LAYOUTS  := $(CORE:%=$(GDSDIR)/%.gds)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL  := tt_1v20_27c
 CORNERS  := tt_1v20_27c ss_1v08_m40c ff_1v32_85c
@@ -16,7 +20,7 @@ REVIEW   := review_train startup startup_open amp_ac loop
 PYTHON   ?= python3
 SIMDIR   := build/signoff/readout.sim.counting/spec/counting/$(TYPICAL)
 
-.PHONY: all netlists counting test pytest signoff review plots clean
+.PHONY: all netlists layout counting test pytest signoff review headroom plots clean
 
 all: counting
 
@@ -29,8 +33,17 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 	  -o $(abspath $(NETDIR)) -N $*.spice $< > $(NETDIR)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || (echo "netlist of $* is incomplete"; exit 1)
 
+layout: $(LAYOUTS)
+
+# core layouts; Magic exits 0 after a script error, so the GDS is checked
+$(GDSDIR)/%.gds: layout/%.tcl layout/resistor_layers.py
+	@mkdir -p $(GDSDIR)
+	GDS_DIR=$(GDSDIR) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(GDSDIR)/$*.log 2>&1
+	@test -s $@ || (echo "layout of $* failed, see $(GDSDIR)/$*.log"; exit 1)
+	$(PYTHON) layout/resistor_layers.py $@
+
 # main job: the photon train at the typical corner
-counting: netlists
+counting: netlists layout
 	signoff sim signoff/readout.toml counting --corner $(TYPICAL) \
 	  | grep -E '^counting |counts|latched|delay_ns'
 
@@ -39,25 +52,31 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
+# drain margins above saturation at ss in a 20 MHz train, on the schematic
+headroom: netlists
+	signoff sim signoff/crossings.toml headroom --corner ss_1v08_m40c --schematic
+
 # design-review benches at every corner, with the codes of their rows
-review: netlists
+review: netlists layout
 	@for bench in $(REVIEW); do \
 	  for corner in $(CORNERS); do \
 	    signoff sim signoff/readout.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
 
-# plots of the datasheet; needs matplotlib
-plots: counting
+# plots of the datasheet; needs matplotlib and KLayout
+plots: counting layout
 	$(PYTHON) python/plot_photons.py $(SIMDIR)/photons.dat doc/img/counting_tt.png \
-	  --title "counting, $(TYPICAL), schematic"
+	  --title "counting, $(TYPICAL), extracted core"
+	klayout -zz -r layout/plot_core.py -rd out=doc/img/core_layout.png \
+	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp -rd gds="$(LAYOUTS)"
 
 clean:
 	rm -rf build spec
