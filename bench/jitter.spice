@@ -4,8 +4,8 @@ jitter: noise at the threshold crossing over the slope there
 * ---------------------------------------------------------------------------
 * An estimate: ngspice has no periodic noise and its devices are silent in
 * transient. The noise at vamp is taken with the quench open, once with the
-* wire idle and once with the hotspot held resistive as it is at the
-* crossing, and the larger is kept. The comparator's input noise and the
+* wire idle and once with the hotspot's 10 kohm in the wire as it is at
+* the crossing, and the larger is kept. The comparator's input noise and the
 * noise of vthr add in rss. The slope is that of one photon's pulse where
 * vamp crosses vthr.
 .include $ROOT/spice/nwr_top.spice
@@ -18,10 +18,9 @@ jitter: noise at the threshold crossing over the slope there
 vsup  vdd_in      0 {vdd}
 vsupb vdd_bias_in 0 {vdd_bias}
 
-* trig: the photon at 100 ns, plus vhold (1 V holds the hotspot resistive),
-* plus vcalm (-1 V holds the wire superconducting at the operating point)
-vtrig trig  held  pulse(0 1 100n 20p 20p 60p 1u 1) ac 1
-vhold held  quiet 0
+* trig: the photon at 100 ns, plus vcalm, which holds the wire
+* superconducting (-1 V) at the operating point
+vtrig trig  quiet pulse(0 1 100n 20p 20p 60p 1u 1) ac 1
 vcalm quiet 0     -1
 xb vdd_in vdd_bias_in trig count snspd readout_fixture bias=20 quench=32 miller=1 holdoff=2
 
@@ -39,48 +38,43 @@ vin2   vin2    0     0.3 ac 1
 .control
 set num_threads=1
 
-* Where gmin and source stepping miss the operating point, as they do in
-* about a quarter of the mismatch samples at ss, ngspice falls back to a
-* transient from power-up. It runs 200 us, long enough for the power-on
-* timer to run out, in 10 ns steps with tight tolerances, which carry it
-* through the rdy edge. The tolerances and the long fallback hold for the
-* noise analyses only.
-optran 1 1 1 10n 200u 0
+* Where gmin and source stepping miss the operating point, ngspice falls
+* back to a transient from power-up. It runs 150 us, long enough for the
+* power-on timer, in 10 ns steps with tight tolerances. These settings hold
+* for the noise analyses only. At ff gmin stepping settles instead on the
+* equilibrium of the hold-off loop, with q near the supply and rst at
+* mid-supply; ready_op reports it.
+optran 1 1 1 10n 150u 0
 option abstol=1e-11 vntol=1e-5 chgtol=1e-15
 set filetype=ascii
 
 * ---------------------------------------------------------------------------
 * Noise at vamp, wire idle and hotspot resistive
 * ---------------------------------------------------------------------------
+* The resistive hotspot is the bench wire's 10 kohm stand-in, so that both
+* analyses share the idle operating point.
 op
-let idle_ok = (v(xb.xdut.rdy) gt 0.5 * v(xb.vdd)) * (v(xb.xwire.h) lt 0.01) * (v(xb.xdut.q) lt 0.5 * v(xb.vdd))
-set idle_ok_value = "$&idle_ok"
+let ready_op = (v(xb.xdut.rdy) gt 0.5 * v(xb.vdd)) * (v(xb.xwire.h) lt 0.01) * (v(xb.xdut.q) lt 0.5 * v(xb.vdd))
+echo "ready_op = $&ready_op"
+let top = v(vthr2) + 20m
+let bottom = v(vthr2) - 20m
+set top_value = "$&top"
+set bottom_value = "$&bottom"
 noise v(xb.xdut.vamp) vtrig dec 20 1k 10g 1
 let noise_idle_mv = onoise_total * 1e3
 echo "noise_idle_mv = $&noise_idle_mv"
 write noise_idle.raw
 
-* A transient from power-up with the hotspot held resistive would count
-* the wire again and again, so the hot state keeps the short fallback and
-* its operating point is checked instead.
-optran 1 1 1 100n 10u 0
-alter vcalm dc = 0
-alter vhold dc = 1
-op
-let hot_ok = (v(xb.xdut.rdy) gt 0.5 * v(xb.vdd)) * (v(xb.xwire.h) gt 0.99) * (v(xb.xdut.q) lt 0.5 * v(xb.vdd))
-let ready_op = $idle_ok_value * hot_ok
-echo "ready_op = $&ready_op"
+alter r.xb.xwire.rac = 10k
 noise v(xb.xdut.vamp) vtrig dec 20 1k 10g 1
 let noise_hot_mv = onoise_total * 1e3
 echo "noise_hot_mv = $&noise_hot_mv"
 write noise_hot.raw
-optran 1 1 1 10n 200u 0
+alter r.xb.xwire.rac = 1u
 
 * ---------------------------------------------------------------------------
 * Noise of vthr, wire idle
 * ---------------------------------------------------------------------------
-alter vhold dc = 0
-alter vcalm dc = -1
 noise v(xb.xdut.vthr) vtrig dec 20 1k 10g
 let vthr_noise_mv = onoise_total * 1e3
 echo "vthr_noise_mv = $&vthr_noise_mv"
@@ -89,12 +83,10 @@ echo "vthr_noise_mv = $&vthr_noise_mv"
 * Comparator input noise at its falling trip point
 * ---------------------------------------------------------------------------
 * The copy's input falls until det2 trips; the noise at its first stage
-* output o, just above that point, is referred back by the gain there.
-op
-let top = v(vthr2) + 20m
-let bottom = v(vthr2) - 20m
-set top_value = "$&top"
-set bottom_value = "$&bottom"
+* output o, just above that point, is referred back by the gain there,
+* which the noise analysis gives as the ratio of its output and input
+* spectra at 1 kHz. It is the fourth noise analysis of the run, so its
+* spectra are the plot noise7 and its integrals noise8.
 dc vin2 $top_value $bottom_value -0.1m
 let half = 0.5 * v(vdd2)[0]
 meas dc trip2 when v(det2)=$&half rise=1
@@ -102,11 +94,8 @@ let just_above = trip2 + 0.3m
 set input_value = "$&just_above"
 alter vin2 dc = $input_value
 noise v(xcomp2.o) vin2 dec 20 1k 10g
-let comp_out_mv = onoise_total * 1e3
-set comp_out = "$&comp_out_mv"
-ac lin 1 1k 1k
-let comp_gain = abs(v(xcomp2.o))
-let comp_noise_mv = $comp_out / comp_gain
+let comp_gain = noise7.onoise_spectrum[0] / noise7.inoise_spectrum[0]
+let comp_noise_mv = noise8.onoise_total * 1e3 / comp_gain
 echo "comp_gain = $&comp_gain"
 echo "comp_noise_mv = $&comp_noise_mv"
 

@@ -14,8 +14,13 @@ cpad  pin vss 100f
 lbond pin a   1n
 
 * kinetic inductance and hotspot
+* rac stands in for the hotspot's 10 kohm in a noise analysis that keeps
+* the wire's idle operating point: ldc shorts it at DC and opens above
+* about 1 Hz. A bench raises it with alter; at 1 uohm it is invisible.
 lkin  a   b   {lk}
-vwire b   c   0
+rac   b   b2  1u
+ldc   b   b2  1k
+vwire b2  c   0
 * The state and the current are clamped to their physical ranges, because
 * an iterate far outside them overflowed the product in gmin stepping.
 bhot  c   vss v = {rhot} * min(max(v(h), 0), 1) * min(max(i(vwire), -1m), 1m)

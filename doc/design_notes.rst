@@ -6,8 +6,9 @@
 Design notes
 ============
 
-Each failure met while the first whole circuit was built is kept here with
-its cause and its fix. Figures come from the schematic unless stated.
+Each failure met while the circuit was built, closed over corners and
+mismatch and drawn is kept here with its cause and its fix. Figures come
+from the schematic unless stated.
 
 1 Whole circuit
 ===============
@@ -64,6 +65,65 @@ a starved ramp (without that, ss at code 96 reached 19.6 uA). At 15 uA the
 peak after release is now 15.0 uA to 17.8 uA over the codes and corners
 run, with no extra count.
 
+1.6 Photon benches that never left the power-on hold
+----------------------------------------------------
+At ss with 1.32 V, and at ss with bcs passives, the operating point of the
+counting and re-arm benches failed in gmin and source stepping. ngspice's
+transient fallback ramps the supplies for 10 us only, so the power-on timer
+had not run out, rdy stayed low, the wire carried no bias and the benches
+read 0 counts and latched. The photon benches now hold the timer's
+capacitor expired with .ic and print ready (rdy high and the wire within
+5% of its code current before the first photon), so that a start that is
+not idle fails as such and not as a count.
+
+1.7 Operating points of the noise analyses in mismatch samples
+--------------------------------------------------------------
+.ic does not reach an .op or .noise analysis, and in about a quarter of the
+40 mismatch samples at ss gmin and source stepping still missed the
+operating point and fell back to a transient one with rdy low. A 1 Tohm
+shunt on every node and a lower gmin each rescued some samples and lost
+others, and guesses for the bias lines (vbp, vbpc, vbn, vbnc, vbpd, iref)
+left 10 of 40. Guesses for every net between the leaves rescued every
+sample tried, but depend on the corner. The threshold and jitter benches
+now let the fallback run 200 us from power-up in 10 ns steps with tight
+tolerances, which carries it through the rdy edge to the idle state, and
+print whether each noise analysis started from the idle macro.
+
+A guess of a superconducting wire (h = 0) while the bench held the hotspot
+resistive made the transient operating points of the threshold ramps fail
+as well. The wire's state is now set by the bench alone: a trig held below
+-0.5 V holds the bench nanowire superconducting at an operating point, and
+a trig of 1 V holds it resistive.
+
+1.8 Hotspot held resistive in the transient fallback
+----------------------------------------------------
+With the hotspot held resistive, a transient from power-up counts the wire
+again after every hold-off, because each release steps the node by 67 mV.
+A 200 us fallback then ran for over 15 minutes of CPU time and never
+settled. The threshold bench takes its noise with the wire idle, the state
+in which noise could count a photon that did not come, and the jitter bench
+keeps the short fallback for its resistive-hotspot noise and prints whether
+that operating point is the idle macro with the wire held resistive.
+
+1.9 Hold-off loop at mid-supply in a noise analysis
+---------------------------------------------------
+At ff the jitter bench's noise analyses start from an operating point with
+q at 0.95 V, rst at 0.67 V and the hold-off capacitor at 0.61 V: the
+equilibrium of the loop from q through the hold-off delay back to the
+latch's reset, which is a DC solution as well as the idle state. The quench
+switch is then half on and shorts the node's noise, so the noise reads low
+(1.30 mV against 2.51 mV at tt). Three ways out were tried. Guesses for
+every node of the latch and the delay did not move gmin stepping off it.
+Taking the operating point again without gmin stepping leaves it to the
+transient from power-up, which reaches the idle state in about 3 minutes,
+but every later noise analysis repeats that transient, and with the
+resistive-hotspot stand-in in the wire the transient counts the wire again
+after every hold-off; the run did not finish in 30 minutes. The bench
+therefore prints ready_op, which is 0 at ff, and the row jitter_idle_op
+stays open there. The resistive hotspot of the noise analysis is a 10 kohm
+stand-in in the bench wire, bypassed at DC by an ideal inductor, so that
+both noise analyses share one operating point.
+
 2 Comparator
 ============
 
@@ -88,6 +148,17 @@ moved. A smaller mirror (0.5u/1u) and a shorter pair (4u/0.4u) removed
 ------------------------------------
 A pair of 4 um2 put about 20 fF on vamp, half of vamp's budget. The pair
 is 1.6 um2, which sets the offset sigma near 4.2 mV (6 mV allowed).
+
+2.4 Tail cascode without headroom at ss
+---------------------------------------
+At ss, 1.08 V and -40 C the pair's common source sat 0.24 V below vdd,
+because the threshold input at 0.31 V conducts and the pair needs 0.53 V of
+VSG. The tail source and its cascode needed about 0.28 V for 50 mV of
+margin each, and the cascode had 25 mV across it. The cascode is removed
+and the tail is one 12u/2u source, 94 mV above saturation at ss before the
+last photon of a 20 MHz train (headroom bench, schematic). The offset sigma
+at ss is 4.99 mV on the schematic and 5.15 mV on the extracted cell, against
+4.16 mV with the cascode and 6 mV allowed.
 
 3 Quench switch and DAC
 =======================
@@ -116,6 +187,30 @@ Bit 4 closed with q at every code, so quench4 had no effect (101 ohm at
 code 32 instead of about 160 ohm). Bit 4 now follows quench4 while q is
 high and closes at every release on its own gate (section 1.5); code 32
 gives 152 ohm at tt.
+
+3.5 Code current following vdd_bias - vdd
+-----------------------------------------
+The units sat on vdd_bias while their gate line vbp was one VSG below vdd,
+so the code current moved by 12% for 10 mV between the two supplies. The
+units now take their gates from their own reference diode and cascode
+diode on vdd_bias, into which the bias block sinks 0.5 uA. A first cut fed
+that reference from a stack of small NMOS units on vbn: the 15 uA code came
+out 9% high on the mean with a sigma of 4.3%, because the vbn diode and its
+copy sat at 0.4 V and 0.7 V of drain voltage and both were small and weakly
+inverted. The reference is now a copy of the bias block's reference diode
+into a long 2x2 composite NMOS diode (2u/16u units, strongly inverted), and
+the diode and its mirror both sit under cascodes at vbnc, so their drains
+see the same voltage. The 15 uA code moves by 0.3% for 0.1 V between the
+supplies and reads 14.98 uA and 15.13 uA at the pairings 1.08 V/1.32 V and
+1.32 V/1.08 V (dac bench, schematic, no mismatch).
+
+3.6 Power over the limit with the new reference
+-----------------------------------------------
+The DAC reference at 1 uA with its cascode line and feed put the power at
+60.05 uW, the wire's own current excluded. The reference runs at 0.5 uA
+(two stacks of four units, which keep the matching) and the vthr ladder at
+1 uA through twice the resistance, which gives 58.85 uW at tt (power
+bench, schematic).
 
 4 Bias and start-up
 ===================
@@ -176,6 +271,49 @@ The -3 dB point below the gain maximum picked up the local loop's peak at
 output admittance at vamp turns through 45 degrees, above 100 MHz at every
 corner.
 
+5.7 Amplifier input device in triode at ss
+------------------------------------------
+M1's drain sat one cascode VGS below vbnc, 73 mV at ss with 96 mV needed
+for saturation. vbnc is now a diode at the cascode's current density over
+0.25 uA into 700 kohm of rppd, so M1's drain sits near 0.17 V at every
+corner, and the line is decoupled by 1.35 pF. At ss before the last photon
+of a 20 MHz train, M1 is 68 mV and its cascode 119 mV above saturation. At
+tt the two share 95 mV of slack (45 mV and 50 mV) and at ff none, because
+vamp idles at 0.32 V there. The output resistance of 33 kohm sets the gain,
+so the cascode's margin at ff costs nothing measurable.
+
+5.8 Amplifier load near saturation
+----------------------------------
+With M1 saturated, the PMOS load M3 came out 51 mV above saturation at ss,
+because vbpc sat too high. The vbpc diode is 0.3u/20u (was 0.3u/12u), which
+puts M3 at 140 mV and its cascode at 240 mV at ss.
+
+5.9 Bias-line noise at vamp
+---------------------------
+With the hotspot held resistive, the noise at vamp at ss was 2.85 mV, and a
+quarter of its power came from the vbnc diode and its feed through the
+cascode's gate. vbnc and vthr are now decoupled by 1.35 pF each. Saturating
+M1 raised the gain, so the noise rose to 3.20 mV while the slope at the
+threshold crossing rose from 0.16 V/ns to 0.25 V/ns, and the jitter
+estimate fell from 17.9 ps to 13.0 ps at ss (jitter bench, schematic).
+
+5.10 Local loop Q above 1 with the drawn servo
+----------------------------------------------
+With the extracted core every row held but review_local_q, which rose from
+0.63 to 1.20 (ss, Miller code 3) and exceeded 1 in 10 of 12 corners and
+codes. Swapping in the extracted cells one at a time showed the servo alone
+moving it to 1.15. Its vservo net carries 46 fF of wiring (30 fF of it the
+Miller units' Metal5 bottom plates and their straps to the substrate) and
+the shorted pair dummies, whose Metal1 Magic books as junction area; mn
+carries 18 fF. Between Rn and the amplifier's Rhi that capacitance makes a
+pole near 3 MHz, next to the local loop's crossover at 1.5 MHz to 2.6 MHz.
+Removing every extracted capacitor and the dummies brought the Q back to
+0.60, and halving the capacitance on vservo and mn gave 0.92. Rhi is now
+250 kohm (ten 7.7 um segments), which halves the node's source resistance
+and moves the gate pole from 320 kHz to 640 kHz. With the extracted core
+the local Q is 0.74 to 0.87 and the outer phase margin 91 deg to 134 deg
+over the three corners and four Miller codes (loop bench).
+
 6 Timing
 ========
 
@@ -235,9 +373,44 @@ with a relative tolerance of 1e-3.
 
 7.6 Threshold samples that do not start idle
 --------------------------------------------
-In the threshold bench at ss, 14 of the 40 mismatch samples still fail
-to reach the idle operating point: 9 stop in ngspice and 5 start from its
-transient fallback with rdy low and no wire bias, which reads as a pulse
-of a few microvolts. Guesses, iteration limits and tolerances moved the
-failures between samples without removing them. The rows stay on the
-pending list with the figures of the 26 samples that start idle.
+In the threshold bench at ss, 14 of the 40 mismatch samples failed to reach
+the idle operating point: 9 stopped in ngspice and 5 started from its
+transient fallback with rdy low and no wire bias. The bench also took its
+threshold and trip point from a second nwr_bias and nwr_comp with mismatch
+of their own. It now takes every figure from the macro of the sample, and
+sections 1.6 to 1.8 give how each sample reaches the idle state.
+
+7.7 Trip point read at a ramp
+-----------------------------
+The trip amplitude is read at vamp while the bench ramps the node up with
+the hotspot held resistive. Near the trip point the comparator's kickback
+stalls vamp for a few nanoseconds, and a rate read from vamp's own slope
+there came out smaller at the faster ramp, so the extrapolation to a still
+ramp went wrong by tens of millivolts. The bench now extrapolates in the
+ramp's source rate, which is set exactly (20 A/s and 10 A/s into the node),
+from the two amplitudes: trip = 2 A(r) - A(2r). The two amplitudes differ
+by about 9.5 mV at ss.
+
+7.8 Noise contributions read from the wrong vectors
+---------------------------------------------------
+ngspice lists, beside each noise source, a total under the device's own
+name. For the kit's compiled PSP and resistor models these totals are
+10^10 times too large, so the contributions are summed in power from the
+sources, and the sum is checked against the output noise.
+
+8 Layout
+========
+
+8.1 Capacitance on the amplifier's gate
+---------------------------------------
+The gate node carries 15.8 fF of extracted wiring, 11 fF of it the Cc bottom
+plate to the substrate, against 2 fF estimated on the schematic. The bottom
+plate stays on the gate: on the snspd side the same capacitance would slow
+the node's rise by about 5%, against a loss of about 1% of the coupled
+pulse on the gate side.
+
+8.2 Comparator delay
+--------------------
+The extracted comparator decides 0.08 ns later than its schematic (0.84 ns
+against 0.77 ns at tt, offset bench), mostly from the wiring on o and n1.
+

@@ -9,9 +9,11 @@ Design review
 The architecture was reviewed before any circuit was drawn, by reading the
 specification, the plan and the locked rows and by working concrete cases
 through hand models. A second reading of the plan and the specification
-added two cases. Each finding below is kept with its failing case, its
-severity, the fix and the test or run that covers it, and with its result
-on the schematic at this revision.
+added two cases, and a review of the first whole circuit added five more.
+Each finding below is kept with its failing case, its severity, the fix and
+the test or run that covers it, and with its result at this revision. Rows
+of signoff/readout.toml run with the amplifier, servo and comparator from
+their extracted layouts and the other leaves from their schematics.
 
 1 Findings
 ==========
@@ -112,7 +114,7 @@ The findings of the first review are listed in the following table.
      - pulse_ratio is taken at snspd before the quench.
      - rearm bench printing node_peak_mv and node_peak2_mv beside
        pulse_ratio
-     - met: the bench nanowire tests pass; 3 counts, no latch at every code, bias and corner0
+     - met: pulse ratio 0.999 or more at every corner, taken at snspd
 
 2 Cases of the second reading
 =============================
@@ -166,3 +168,75 @@ charge out of the wire. The damper bit (bit 4) now follows quench4 while q
 is high, closes at every release through about 120 kohm of rhigh, and opens
 last; the selected bits wait for it on a starved ramp. The failing case and
 its run are the rows review_codes_counts and review_codes_peak_wire.
+
+4 Review of the first whole circuit
+===================================
+
+The findings of the review of the first whole circuit are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R11
+     - The DAC units sit on vdd_bias but their gates on a line one VSG
+       below vdd, so 10 mV between the supplies moves the 15 uA code by 12%.
+     - high
+     - A reference diode and cascode diode on vdd_bias, fed by a 0.5 uA
+       NMOS mirror of iref, set the units' gates.
+     - row bias_supply_offset (vdd_bias 0.1 V below and above vdd, 40
+       samples, every corner); dac bench once at the pairings 1.08 V/1.32 V
+       and 1.32 V/1.08 V
+     - met: see the datasheet; 14.98 uA and 15.13 uA at the two pairings
+       (schematic, no mismatch)
+   * - R12
+     - The jitter bench takes the noise with the wire superconducting and
+       leaves out the comparator's and vthr's noise.
+     - high
+     - The noise at vamp is taken with the wire idle and with the hotspot
+       held resistive, the larger is kept, and the comparator's input noise
+       at its trip point and vthr's noise add in rss.
+     - row jitter (every term printed, with the largest device
+       contributions); row jitter_idle_op
+     - met: see the datasheet
+   * - R13
+     - The threshold bench draws the threshold and the trip point from a
+       second nwr_bias and nwr_comp and leaves out the servo's offset.
+     - high
+     - Threshold, offset, noise and pulse come from the macro of the sample;
+       the trip amplitude is read at vamp with the node ramped from the
+       bench, so it includes the servo's offset.
+     - rows threshold_noise, threshold_pulse, threshold_ready and
+       threshold_idle_op (40 samples at ss)
+     - met: a value in every sample; see the datasheet
+   * - R14
+     - At the slow crossings the photon benches start from ngspice's
+       transient fallback with rdy low and the wire unbiased.
+     - high
+     - The timer is held expired by .ic and every photon bench prints
+       ready; the noise analyses fall back to a 200 us transient from
+       power-up.
+     - ready rows on every photon bench; crossing_counting,
+       crossing_no_latch and crossing_ready at ss 1.32 V -40 C and at ss
+       1.08 V -40 C with bcs passives (signoff/crossings.toml)
+     - met: 10 counts, no latch, ready at both crossings
+   * - R15
+     - The comparator's tail cascode has 25 mV and M1 73 mV across their
+       channels at ss; the offset bench biases the comparator from bench
+       diodes.
+     - medium
+     - The comparator's tail cascode is removed; vbnc is a diode over
+       0.17 V of rppd; vbpc comes from a longer diode; the offset bench
+       takes its lines from nwr_bias.
+     - row headroom (signoff/crossings.toml, every current source and
+       cascode of the amplifier, servo, comparator and DAC before the last
+       photon of a 20 MHz train at ss); make headroom
+     - met: worst margin 68 mV (the amplifier's M1), schematic
+

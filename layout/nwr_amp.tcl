@@ -123,7 +123,7 @@ proc gate_out {name x high} {
 
 set rhi_x  23.2
 set rhi_y  15.6
-set rhi_l  15.43
+set rhi_l  7.715
 set column 33.3
 
 place Cc  cap_cmim     15.6    $rhi_y {w 25.8 l 25.8}

@@ -18,10 +18,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cc model=cap_cmim w=25.8e-6 l=25.8e-6 m
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=snspd}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=gate}
 T {1 pF coupling, 25 times Cgs of M1 so the gate keeps 95% of the pulse} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=Rhi w=0.5e-6 l=154.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 300 0 0 0 {name=Rhi w=0.5e-6 l=77.15e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l3 lab=vservo}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l4 lab=gate}
-T {500 kohm: gate pole near 300 kHz with Cc} 240 60 0 0 0.2 0.2 {}
+T {250 kohm: gate pole near 640 kHz with Cc; 500 kohm let the drawn servo's parasitics on vservo lift the local loop's Q above 1} 240 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=0.25u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l5 lab=nd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l6 lab=gate}
