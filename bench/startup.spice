@@ -14,6 +14,11 @@ startup: supply ramp, a photon during the hold, then the first armed photon
 * 20 nA to 0.05%, and 1 Tohm from every node to vss draws under 2 pA.
 .option abstol=1e-11 vntol=1e-5 chgtol=1e-15 rshunt=1e12
 
+* A gmin of 1e-15 S, against the default 1e-12 S, carried the ff run with
+* Miller code 0 and a 100 us ramp through the rdy edge, where the time step
+* otherwise collapsed.
+.option gmin=1e-15
+
 * latch and nanowire idle at 0 V, as the supply ramp finds them
 .ic v(xb.xdut.xlatch.qi)=0 v(xb.xwire.h)=0
 

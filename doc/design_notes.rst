@@ -366,7 +366,11 @@ ss after a slow ramp and at ff after a fast one, and once a threshold
 sample stopped at a release. The failure moved with the step sequence (a
 run with a different save list passed the same instant), so it is
 numerical and not a circuit fault. The start-up benches run with tighter
-absolute tolerances and a 10 ns largest step. The operating point of the
+absolute tolerances and a 10 ns largest step. With the drawn core the step
+collapsed again at ff, Miller code 0 and a 100 us ramp, 117 us into the run;
+a gmin of 1e-15 S carries every start-up run of the rows at ss and ff
+through. At tt with Miller code 0 and a 1 us ramp, which no row runs, the
+step still collapses at 84 us. The operating point of the
 photon benches runs with up to 500 Newton iterations, and the threshold
 bench, whose second reference and comparator add to that operating point,
 with a relative tolerance of 1e-3.
