@@ -19,8 +19,10 @@ CORNERS  := tt_1v20_27c ss_1v08_m40c ff_1v32_85c
 REVIEW   := review_train startup startup_open amp_ac loop
 PYTHON   ?= python3
 SIMDIR   := build/signoff/readout.sim.counting/spec/counting/$(TYPICAL)
+JITDIR   := build/plots/jitter
 
-.PHONY: all netlists layout counting test pytest signoff review headroom plots clean
+.PHONY: all netlists layout counting model rtl-test flow test pytest signoff review headroom plots \
+        clean
 
 all: counting
 
@@ -47,6 +49,17 @@ counting: netlists layout
 	signoff sim signoff/readout.toml counting --corner $(TYPICAL) \
 	  | grep -E '^counting |counts|latched|delay_ns'
 
+# real-number model: block figures and delay agreement at typical
+model: netlists layout
+	signoff sim signoff/readout.toml model --corner $(TYPICAL)
+
+# register block: testbenches in Icarus, then the stock flow
+rtl-test:
+	bash tests/logic/run_logic.sh build/logic
+
+flow:
+	bash flow/run_flow.sh build/flow
+
 test: pytest signoff
 
 pytest:
@@ -72,11 +85,19 @@ review: netlists layout
 	done
 
 # plots of the datasheet; needs matplotlib and KLayout
-plots: counting layout
+plots: counting layout flow
+	$(PYTHON) python/plot_blocks.py doc/img/blocks.png
 	$(PYTHON) python/plot_photons.py $(SIMDIR)/photons.dat doc/img/counting_tt.png \
 	  --title "counting, $(TYPICAL), extracted core"
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/readout.toml jitter --corner $$corner --out $(JITDIR)/$$corner \
+	    > /dev/null || exit 1; \
+	done
+	$(PYTHON) python/plot_jitter.py doc/img/jitter_corners.png \
+	  $(foreach corner,$(CORNERS),$(corner)=$(JITDIR)/$(corner)/spec/jitter/$(corner))
 	klayout -zz -r layout/plot_core.py -rd out=doc/img/core_layout.png \
 	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp -rd gds="$(LAYOUTS)"
+	cp build/flow/nwr_regs_layout.png doc/img/nwr_regs_layout.png
 
 clean:
 	rm -rf build spec

@@ -112,15 +112,24 @@ q at 0.95 V, rst at 0.67 V and the hold-off capacitor at 0.61 V: the
 equilibrium of the loop from q through the hold-off delay back to the
 latch's reset, which is a DC solution as well as the idle state. The quench
 switch is then half on and shorts the node's noise, so the noise reads low
-(1.30 mV against 2.51 mV at tt). Three ways out were tried. Guesses for
-every node of the latch and the delay did not move gmin stepping off it.
-Taking the operating point again without gmin stepping leaves it to the
-transient from power-up, which reaches the idle state in about 3 minutes,
-but every later noise analysis repeats that transient, and with the
-resistive-hotspot stand-in in the wire the transient counts the wire again
-after every hold-off; the run did not finish in 30 minutes. The bench
-therefore prints ready_op, which is 0 at ff, and the row jitter_idle_op
-stays open there. The resistive hotspot of the noise analysis is a 10 kohm
+(1.30 mV against 2.51 mV at tt). Four ways out were tried, each at ff:
+
+* Guesses for every node of the latch and the delay did not move gmin
+  stepping off it.
+* Taking the operating point again without gmin stepping leaves it to the
+  transient from power-up, which reaches the idle state in about 3
+  minutes, but every later noise analysis repeats that transient, and with
+  the resistive-hotspot stand-in in the wire the transient counts the wire
+  again after every hold-off. The run did not finish in 30 minutes.
+* Guesses for the comparator copy's own bias lines, whose rppd ladder
+  warns of out-of-range voltages during the Newton iterations, left the
+  result unchanged (ready_op 0, 11.3 ps).
+* Guesses for every bias line, vamp and vservo at their ff idle values,
+  read from the same bench's transient start, also left the direct Newton
+  iteration failing and gmin stepping on the same equilibrium.
+
+The bench therefore prints ready_op, which is 0 at ff, and the row
+jitter_idle_op stays open there. The resistive hotspot of the noise analysis is a 10 kohm
 stand-in in the bench wire, bypassed at DC by an ideal inductor, so that
 both noise analyses share one operating point.
 
@@ -328,6 +337,19 @@ fixed 3.7 ns off every hold-off, so code 3 gives 13.8 ns at tt against
 The smallest cap_cmim is about 74 fF, so the 4 ns steering window needs
 10 bias units and the 8 ns blanking 6. They draw current only while their
 timer runs.
+
+6.3 Hold-off outside its window at two crossings
+-------------------------------------------------
+With a cap_cmim timer the hold-off at code 2 read 16.2 ns at ff, 1.08 V,
+85 C with bcs passives and 23.5 ns at ss, 1.32 V, -40 C with wcs passives
+(timing bench, schematic), against 17 ns to 23 ns. The cap_cmim corner
+alone moves it by 10% either way, and the supply moves it by another 3% to
+6% through the swing to the inverter's threshold. The timer capacitor is
+now the gate of an NMOS (W 4.2 um, L 2 um, about 0.1 pF), whose oxide
+follows the MOS corner and not the passives' corner. The hold-off then
+reads 18.5 ns to 21.7 ns over the three locked corners and the five
+crossings (20.4 ns at tt). The steering and blanking timers
+keep their cap_cmim, because their windows hold at every crossing.
 
 7 Benches and flow
 ==================
