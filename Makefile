@@ -20,9 +20,11 @@ REVIEW   := review_train startup startup_open amp_ac loop
 PYTHON   ?= python3
 SIMDIR   := build/signoff/readout.sim.counting/spec/counting/$(TYPICAL)
 JITDIR   := build/plots/jitter
+MAPNAMES := bias quench holdoff
+MAPSTAMP := build/maps/params.done
 
-.PHONY: all netlists layout counting model rtl-test flow test pytest signoff review headroom plots \
-        clean
+.PHONY: all netlists layout counting model rtl-test flow maps map-bias map-quench map-holdoff \
+        maps-step-check test pytest signoff review headroom plots clean
 
 all: counting
 
@@ -59,6 +61,23 @@ rtl-test:
 
 flow:
 	bash flow/run_flow.sh build/flow
+
+# count-rate maps from the model, with transistor spot checks at their edges
+$(MAPSTAMP): $(NETLISTS) $(LAYOUTS) python/model_bench.py $(wildcard bench/model/*.spice)
+	$(PYTHON) python/rate_maps.py params
+	@touch $@
+
+maps: $(MAPSTAMP)
+	$(PYTHON) python/rate_maps.py model
+	$(PYTHON) python/rate_maps.py spots
+	$(PYTHON) python/plot_maps.py
+
+$(MAPNAMES:%=map-%): map-%: $(MAPSTAMP)
+	$(PYTHON) python/rate_maps.py model --maps $*
+	$(PYTHON) python/plot_maps.py --maps $*
+
+maps-step-check: $(MAPSTAMP)
+	$(PYTHON) python/rate_maps.py step-check --corners $(TYPICAL)
 
 test: pytest signoff
 
