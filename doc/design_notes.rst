@@ -340,16 +340,20 @@ timer runs.
 
 6.3 Hold-off outside its window at two crossings
 -------------------------------------------------
-With a cap_cmim timer the hold-off at code 2 read 16.2 ns at ff, 1.08 V,
+With its cap_cmim timer the hold-off at code 2 reads 16.2 ns at ff, 1.08 V,
 85 C with bcs passives and 23.5 ns at ss, 1.32 V, -40 C with wcs passives
 (timing bench, schematic), against 17 ns to 23 ns. The cap_cmim corner
 alone moves it by 10% either way, and the supply moves it by another 3% to
-6% through the swing to the inverter's threshold. The timer capacitor is
-now the gate of an NMOS (W 4.2 um, L 2 um, about 0.1 pF), whose oxide
-follows the MOS corner and not the passives' corner. The hold-off then
-reads 18.5 ns to 21.7 ns over the three locked corners and the five
-crossings (20.4 ns at tt). The steering and blanking timers
-keep their cap_cmim, because their windows hold at every crossing.
+6% through the swing to the inverter's threshold. One attempt is recorded.
+The timer capacitor was made the gate of an NMOS (W 4.2 um, L 2 um), whose
+oxide follows the MOS corner and not the passives' corner, and the
+hold-off then read 18.5 ns to 21.7 ns over the three locked corners and
+the five crossings. In the whole run that followed, the ramped start-up
+bench at ss counted the armed photon twice (vamp fell to 55 mV after
+blanking), one threshold sample at ss did not start idle, and the ff
+start-up run at Miller code 0 with a 100 us ramp stopped on a time step.
+The cause was not found, so the cap_cmim timer was restored and the
+hold-off stays open at the two crossings.
 
 7 Benches and flow
 ==================
@@ -440,3 +444,44 @@ pulse on the gate side.
 The extracted comparator decides 0.08 ns later than its schematic (0.84 ns
 against 0.77 ns at tt, offset bench), mostly from the wiring on o and n1.
 
+
+9 Register block and model
+==========================
+
+9.1 Chip select used as data
+----------------------------
+The first nwr_regs sampled csn as data in the sclk domain. The clock tree
+builder then treated csn's fanout as a clock load, inserted a chain of
+about 100 delay buffers on it, and the setup slack came out at -8.7 ns.
+csn is now used only as a clock: its falling edge starts a frame and its
+rising edge commits a write.
+
+9.2 Timing repair after the clock tree
+--------------------------------------
+The flow's timing repair after the clock tree stopped with ODB-0445. The
+tree is built with -apply_ndr none, and the sclk root buffer, which drove
+16 loads at a 100 um buffer distance, now has 50 um.
+
+9.3 Synchroniser registers renamed
+----------------------------------
+Synthesis renamed 13 of the 16 stages of the counter's synchroniser, so a
+constraint written on their names missed them. The SDC selects the
+registers by their clock.
+
+9.4 Counting one-bit differences in Icarus
+------------------------------------------
+In Icarus 13, $countones of an expression returned 11 for a one-bit
+difference of two Gray values. The testbench stores the difference in a
+register first.
+
+9.5 Model against the transistors at the map edges
+--------------------------------------------------
+Six of the 17 spot checks of the rate maps disagree (results/maps). At the
+low-bias counting edge, near the 2 uA heal current, the bench wire's 20 nA
+wide step holds a weakly resistive hotspot that the model's hard threshold
+cannot, and at hold-off code 0 the node falls at release in the
+transistors, so that a photon held during the hold-off heals uncounted,
+while in the model it is counted after blanking. The model's 2 ps step also
+leaves the count at the bias edge unsettled (24, 3 and 0 counts at 5, 2
+and 1 ps, tt, bias code 4). The delay agreement at the nominal codes is
+within 3% at every corner.

@@ -74,8 +74,8 @@ module nwr_model (
   // latch and timers
   real latch_q_ns         = 0.268;
   real latch_count_ns     = 0.330;
-  real holdoff_ns         = 20.74;
-  real holdoff3_ns        = 15.18;
+  real holdoff_ns         = 20.19;
+  real holdoff3_ns        = 14.77;
   real steer_ns           = 4.55;
   real blank_ns           = 7.44;
   real poweron_ns         = 0.0;
