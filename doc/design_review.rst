@@ -49,14 +49,14 @@ The findings of the first review are listed in the following table.
        bench.
      - dac bench at every corner, printing v_iref beside i15_ua (row
        bias_accuracy)
-     - met: i15 within 14.67 uA to 15.35 uA (3 sigma) at every corner
+     - met: i15 within 14.34 uA to 15.65 uA (3 sigma) at every corner
    * - R3
      - Servo branches of 100 kohm and 200 kohm at vamp cut the slope at ff
        and push the jitter over 20 ps.
      - medium
      - Every servo branch at vamp is at least 1 Mohm; M1 runs near 25 uA.
      - jitter bench at every corner, printing noise_mv and slope_v_per_ns
-     - met: 14.7 ps, 17.9 ps, 15.0 ps (tt, ss, ff); slope 0.11 V/ns to 0.16 V/ns, below the 0.2 V/ns budget, so the margin comes from lower noise (33 kohm output resistor)
+     - met at tt and ss: 14.0 ps and 14.9 ps; the ff estimate is not valid (row jitter_idle_op open); slope 0.121 V/ns to 0.243 V/ns, below the 0.2 V/ns budget at tt and ff
    * - R4
      - With both cascodes the output resistance is 1 Mohm or more and the
        Miller branch closes a local loop around M1 with a Q of 19, so vamp
@@ -66,7 +66,7 @@ The findings of the first review are listed in the following table.
        the output pole above 20 MHz.
      - rows review_amp_pole and review_local_q; counting prints vamp's
        minimum after blanking
-     - met: local Q 0.71 to 0.89, pole 151 MHz or more
+     - met: local Q 0.73 to 0.87, pole 105 MHz or more
    * - R5
      - Nothing holds the latch while the servo settles, so the macro counts
        during power-up; with iref open count stays high.
@@ -91,7 +91,7 @@ The findings of the first review are listed in the following table.
      - high
      - steer's falling edge lasts at least 2 ns.
      - row review_codes_peak_wire (quench 1 to 127, bias 20 and 30)
-     - met: peak wire current 17.8 uA at most
+     - met: peak wire current 17.9 uA at most
    * - R8
      - Opening a large quench switch pushes its charge through the wire's
        inductance and rings the tank, so an afterpulse is counted.
@@ -141,9 +141,11 @@ The two cases of the second reading are listed in the following table.
        code, a snapshot is synchronised into the serial clock domain
        during the command bits and shifted out, and the user subtracts two
        readings.
-     - Not built yet: the register block is on the pending list with this
-       rule.
-     - not built
+     - logic bench: tb_nwr_port counts 70,004 pulses through a wrap of the
+       counter with 2,420 reads during counting, and tb_nwr_regs reads the
+       counter around the model's photon train (row logic_bench)
+     - met: 0 failures; every read lies between the counts before and
+       after it
    * - C2
      - At code 32 no bit of 250 ohm or more is selected, so none can open
        last; code 64 at 15 uA has twice the switch charge and about half
@@ -154,7 +156,7 @@ The two cases of the second reading are listed in the following table.
        selected bits start to open and opens last.
      - rows review_codes_counts, review_codes_no_latch and
        review_codes_peak_wire at codes 32, 64 and 96 with bias 30
-     - met: 3 counts, no latch, peak 17.8 uA at most at codes 32, 64 and 96 with bias 30, every corner
+     - met: 3 counts, no latch, peak 17.9 uA at most at codes 32, 64 and 96 with bias 30, every corner
 
 3 Change after the review
 =========================
@@ -205,7 +207,7 @@ following table.
        at its trip point and vthr's noise add in rss.
      - row jitter (every term printed, with the largest device
        contributions); row jitter_idle_op
-     - met: see the datasheet
+     - met at tt and ss; open at ff, where the noise analyses do not start idle
    * - R13
      - The threshold bench draws the threshold and the trip point from a
        second nwr_bias and nwr_comp and leaves out the servo's offset.
@@ -239,4 +241,28 @@ following table.
        cascode of the amplifier, servo, comparator and DAC before the last
        photon of a 20 MHz train at ss); make headroom
      - met: worst margin 68 mV (the amplifier's M1), schematic
+
+5 Changes to the plan after the reviews
+=======================================
+
+Two changes to the plan were made while the corners, the layout and the
+model were closed. They have not had a separate reading of their own. Each
+is listed in the following table with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - Reason
+     - Test or run and result
+   * - Rhi is 250 kohm, not 500 kohm.
+     - With the drawn servo the local loop's Q rose above 1 at 10 of 12
+       corners and Miller codes (design notes, section 5.10).
+     - row review_local_q: met: 0.73 to 0.87 over the corners and Miller codes
+   * - The DAC's gate lines come from its own PMOS reference and cascode
+       diode on vdd_bias, fed by a strongly inverted NMOS mirror of iref on
+       a port of its own (vbpd), not from vbn.
+     - R11, and the headroom of the feed at ss (design notes, section 3.5).
+     - rows bias_accuracy and bias_supply_offset: met: 14.3 to 15.7 uA and 14.5 to 15.6 uA (3 sigma of 40)
 
