@@ -286,7 +286,13 @@ module nwr_model (
   real capacitance;
   real load_siemens;
   real current_abs;
-  real held;
+  real warm;
+  real over;
+  real set;
+  real grow;
+  real set_rate;
+  real heal_rate;
+  real growth;
   real tau;
   real share;
   real switch_target;
@@ -380,18 +386,22 @@ module nwr_model (
     load_siemens = 1e-3 / r_load_kohm;
     ready = (now >= poweron_ns);
 
-    // hotspot: set by a photon or above icrit, held while warm and
-    // carrying more than iheal, healing with theal (tsnap below hmin)
+    // hotspot: set by a photon or above icrit; a warm hotspot carrying more
+    // than iheal grows as h (1 - h), otherwise it heals with theal (tsnap
+    // below hmin). The steps are the bench wire's tanh steps, so that a
+    // hotspot held near iheal settles where the bench wire's does. Rates
+    // come from the last state; set and heal are integrated implicitly.
     current_abs = (wire_current < 0.0) ? -wire_current : wire_current;
-    held = (now < trig_until) || (current_abs > icrit_ua * 1e-6)
-           || (hotspot > hmin && current_abs > iheal_ua * 1e-6);
-    if (held != 0.0) begin
-      tau = tset_ps * 1e-12;
-      hotspot = (hotspot + dt / tau) / (1.0 + dt / tau);
-    end else begin
-      tau = (hotspot > hmin) ? theal_ps * 1e-12 : tsnap_ps * 1e-12;
-      hotspot = hotspot / (1.0 + dt / tau);
-    end
+    warm = 0.5 * (1.0 + $tanh((hotspot - hmin) / 1e-3));
+    over = 0.5 * (1.0 + $tanh((current_abs - iheal_ua * 1e-6) / 20e-9));
+    set = (now < trig_until) ? 1.0 : 0.5 * (1.0 + $tanh((current_abs - icrit_ua * 1e-6) / 50e-9));
+    grow = warm * over;
+    set_rate = set / (tset_ps * 1e-12);
+    heal_rate = (1.0 - set) * (1.0 - grow)
+                * (warm / (theal_ps * 1e-12) + (1.0 - warm) / (tsnap_ps * 1e-12));
+    growth = (1.0 - set) * grow * hotspot * (1.0 - hotspot) / (tset_ps * 1e-12);
+    hotspot = (hotspot + dt * (set_rate + growth)) / (1.0 + dt * (set_rate + heal_rate));
+    if (hotspot > 1.0) hotspot = 1.0;
 
     // wire: L dI/dt = V - Rhot h I
     wire_current = (wire_current + dt / inductance * node)
