@@ -71,8 +71,10 @@ set noise_value = "$&noise_mv"
 * and extrapolated linearly to a still ramp. The coupling network's droop
 * only lengthens a ramp, because the amplitude is read at vamp itself. Each
 * ramp stops once det is high.
-* The transients start from .ic, so the default short fallback is kept.
-optran 1 1 1 100n 10u 0
+* Where the operating point of a ramp misses, the transient fallback runs
+* 50 us, long enough for the servo to settle; a 10 us fallback left one
+* sample at ss with its baseline 226 mV off.
+optran 1 1 1 100n 50u 0
 option abstol=1e-12 vntol=1e-6 chgtol=1e-14
 alter vcalm dc = 0
 alter vhold dc = 1

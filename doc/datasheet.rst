@@ -135,16 +135,16 @@ Interval                          tt        ss        ff        Run
 ================================  ========  ========  ========  ==========================
 photon to count                   1.98 ns   1.93 ns   2.18 ns   counting, extracted core
 steering window from q            4.0 ns    4.6 ns    3.6 ns    timing, schematic
-hold-off, code 2                  19.8 ns   21.9 ns   18.2 ns   timing, schematic
-hold-off, code 3                  13.8 ns   15.6 ns   12.6 ns   timing, schematic
-blanking after release            8.1 ns    9.1 ns    7.5 ns    timing, schematic
+hold-off, code 2                  19.9 ns   19.3 ns   21.1 ns   timing, schematic
+hold-off, code 3                  13.9 ns   13.6 ns   14.7 ns   timing, schematic
+blanking after release            8.1 ns    9.2 ns    7.5 ns    timing, schematic
 ================================  ========  ========  ========  ==========================
 
-At the five corner crossings of signoff/crossings.toml the hold-off at code
-2 lies between 16.2 ns and 23.5 ns, outside its 17 ns to 23 ns window at
-two of them, because the cap_cmim corner and the supply add up there. The
-dead time stays well under the 40 ns of the re-arm case and the 50 ns of
-the 20 MHz train at every corner. A photon that arrives during the
+The hold-off timer runs on an NMOS gate capacitor, which follows the MOS
+corner and not the 10% corner of cap_cmim. At the five corner crossings of
+signoff/crossings.toml the hold-off at code 2 lies between 18.1 ns and
+21.1 ns (timing bench, schematic). The dead time stays well under the
+40 ns of the re-arm case and the 50 ns of the 20 MHz train at every corner. A photon that arrives during the
 hold-off, after the steering window, is absorbed by a wire that carries its
 bias under the closed switch, and the shunt alone cannot heal it. In the
 model the hotspot then stays resistive until the release and is counted
@@ -182,7 +182,7 @@ quench_resistance (ohm)               <= 500          152             169       
 offset_sigma (mV), 40 samples         <= 6                            5.27                            E
 threshold_noise, 40 samples           >= 10                           27.9-39.9                       E
 threshold_pulse, 40 samples           <= 0.7                          0.231-0.301                     E
-jitter (ps), estimate from .noise     <= 20           14.0            14.9            see 5.1         E
+jitter (ps), estimate from .noise     <= 20           14.0            14.9            14.7            E
 bias_accuracy (uA), 3 sigma of 40     14.1 to 15.9    14.34-15.65     (all corners)                   S
 bias_supply_offset (uA), 3 sigma      14.1 to 15.9    14.46-15.57     (all corners)                   S
 stability (deg), Miller 0 to 3        >= 55           101-111         121-134         91-100          E
@@ -210,20 +210,17 @@ Its terms are listed in the following table (jitter bench, extracted core).
 Term                                    tt          ss          ff
 ======================================  ==========  ==========  ==========
 noise at vamp, wire idle (mV)           1.59        1.90        1.30
-noise at vamp, hotspot resistive (mV)   2.51        3.61        1.31
+noise at vamp, hotspot resistive (mV)   2.51        3.61        1.73
 comparator input noise (mV)             0.34        0.31        0.36
 noise of vthr (mV)                      0.20        0.20        0.20
 slope at the crossing (V/ns)            0.181       0.243       0.121
-estimate (ps)                           14.0        14.9        11.3
+estimate (ps)                           14.0        14.9        14.7
 ======================================  ==========  ==========  ==========
 
 The larger of the two noises at vamp is kept and the other terms add in
 rss. The largest contributions at tt and ss are the 10 kohm hotspot and
-the 20 kohm load resistor. At ff the noise analyses start from the DC
-equilibrium of the hold-off loop, with the quench switch half on, so the
-ff noise reads low and the ff estimate is not a valid figure. With the ff
-slope of 0.121 V/ns a noise of 2.4 mV would already give 20 ps, so ff is
-the corner to watch.
+the 20 kohm load resistor. At ff the slope is 0.121 V/ns, so a noise of
+2.4 mV would already give 20 ps, and ff is the corner to watch.
 
 .. image:: img/jitter_corners.png
 
@@ -261,14 +258,10 @@ slack, and the routed block has no routing or DRC violation.
 ================
 
 The count-rate maps come from the real-number model with each corner's
-parameters (make maps). The recorded maps were made with the hold-off timer
-on an NMOS gate capacitor, a change that was later undone (hold-off at code
-2 of 20.7 ns, 19.5 ns and 22.3 ns at tt, ss and ff against 20.2 ns, 21.5 ns
-and 19.1 ns now), so they are to be made again. Each point is a periodic
-photon train, and a cross marks a point where the wire ends latched or
-held. A few points at the edges of each map are run through the transistors
-as spot checks, listed in results/maps/spot_checks.csv, and every
-disagreement is listed there.
+parameters (make maps). Each point is a periodic photon train, and a cross
+marks a point where the wire ends latched or held. A few points at the
+edges of each map are run through the transistors as spot checks, listed
+in results/maps/spot_checks.csv, and every disagreement is listed there.
 
 .. image:: img/map_bias.png
 
@@ -276,11 +269,15 @@ disagreement is listed there.
 
 .. image:: img/map_holdoff.png
 
-Counting stops below bias code 5 at tt (4 at ss, 6 at ff), and the model
-marks the wire held at the lowest codes. The quench code does not limit
-counting at 20 MHz or 33 MHz at any corner. Hold-off code 0 (about 60 ns)
-is longer than the 50 ns period, so photons arrive during the hold and are
-counted late or lost.
+At 20 MHz counting is full from bias code 5 at tt and ss and from code 6
+at ff, and the wire is held near the 2 uA heal current at code 4 (4 and 5
+at ff), in the model and in the spot checks alike. At 33 MHz counting is
+full from code 8, 7 and 11. No code up to 43 latches the wire. The quench
+code does not limit counting at 20 MHz or 33 MHz at any corner. Hold-off
+code 0 (about 60 ns) is longer than the 50 ns period, so photons arrive
+during the hold and are lost or, in the model, counted late, and counting
+is full from code 1 at 20 MHz, code 2 at 33 MHz and code 4 at 50 MHz. No
+map point has an afterpulse.
 
 The drawn core (amplifier, servo, comparator, left to right) and the
 routed register block are shown below.
@@ -309,8 +306,8 @@ nwr_servo  PMOS-pair OTA, Miller bank with nulling resistor (drawn)        0.03 
 nwr_comp   PMOS pair, output node with mirror and hysteresis, inverters    6.2 uA
            (drawn)
 nwr_latch  NOR SR latch, reset-dominant, q and count buffers               0
-nwr_delay  starved timers on cap_cmim for hold-off, steering window and    0
-           blanking
+nwr_delay  starved timers, the hold-off on an NMOS gate capacitor, the      0
+           steering window and blanking on cap_cmim
 nwr_regs   serial registers and Gray photon counter (standard cells)
 =========  ==============================================================  ========
 
@@ -334,8 +331,7 @@ Every row above ran at every corner that it names, with the core
 extracted, and every photon bench started from the idle macro. DRC and LVS
 pass for the three drawn cells. The shortest bench of every block ran at
 five corner crossings on the schematic (signoff/crossings.toml). Counting,
-re-arm and the ramped start-up pass at every crossing, and the hold-off
-misses its window at two of them. In a 20 MHz train at ss every current
+re-arm, the ramped start-up and the hold-off window pass at every crossing. In a 20 MHz train at ss every current
 source and cascode of the amplifier, servo, comparator and DAC is at least
 68 mV above saturation (headroom bench, schematic). Four planted faults
 are caught: the latch's set gated by blank (re-arm row), a hold-off
@@ -348,13 +344,10 @@ The open items are listed in signoff/pending and in the following table.
 ======================================  ====================================================
 Item                                    State
 ======================================  ====================================================
-jitter bench's operating point at ff    four attempts recorded in the design notes
-hold-off at two corner crossings        one attempt recorded, undone
-rate maps against the present design    to be made again (made with the undone attempt)
-model against the spot checks           6 of 17 disagree, at the map edges
+model against the spot checks           2 of 16 disagree, at hold-off code 0
 ======================================  ====================================================
 
 The power row has 0.72 uW of margin at tt. The slope at the threshold
 crossing is below the 0.2 V/ns of the plan at tt and ff, and the noise at
 vamp with the hotspot resistive exceeds the plan's 3 mV at ss, while the
-jitter row is met at tt and ss.
+jitter row is met at every corner.

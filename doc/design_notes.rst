@@ -128,10 +128,15 @@ switch is then half on and shorts the node's noise, so the noise reads low
   read from the same bench's transient start, also left the direct Newton
   iteration failing and gmin stepping on the same equilibrium.
 
-The bench therefore prints ready_op, which is 0 at ff, and the row
-jitter_idle_op stays open there. The resistive hotspot of the noise analysis is a 10 kohm
+The bench therefore prints ready_op, which was 0 at ff, and the row
+jitter_idle_op stayed open there. The resistive hotspot of the noise analysis is a 10 kohm
 stand-in in the bench wire, bypassed at DC by an ideal inductor, so that
 both noise analyses share one operating point.
+
+With the hold-off timer on the NMOS gate capacitor (section 6.3) the ff
+noise analyses start idle, and the ff estimate is 14.7 ps (noise 1.73 mV
+with the hotspot resistive, slope 0.121 V/ns, extracted core, whole run of
+the readout configuration).
 
 2 Comparator
 ============
@@ -340,20 +345,38 @@ timer runs.
 
 6.3 Hold-off outside its window at two crossings
 -------------------------------------------------
-With its cap_cmim timer the hold-off at code 2 reads 16.2 ns at ff, 1.08 V,
+With its cap_cmim timer the hold-off at code 2 read 16.2 ns at ff, 1.08 V,
 85 C with bcs passives and 23.5 ns at ss, 1.32 V, -40 C with wcs passives
 (timing bench, schematic), against 17 ns to 23 ns. The cap_cmim corner
 alone moves it by 10% either way, and the supply moves it by another 3% to
-6% through the swing to the inverter's threshold. One attempt is recorded.
-The timer capacitor was made the gate of an NMOS (W 4.2 um, L 2 um), whose
-oxide follows the MOS corner and not the passives' corner, and the
-hold-off then read 18.5 ns to 21.7 ns over the three locked corners and
-the five crossings. In the whole run that followed, the ramped start-up
-bench at ss counted the armed photon twice (vamp fell to 55 mV after
-blanking), one threshold sample at ss did not start idle, and the ff
-start-up run at Miller code 0 with a 100 us ramp stopped on a time step.
-The cause was not found, so the cap_cmim timer was restored and the
-hold-off stays open at the two crossings.
+6% through the swing to the inverter's threshold. Over the 40 corners of
+MOS tt, ss, ff, sf and fs, 1.08 V and 1.32 V, -40 C and 85 C, bcs and wcs
+passives it spanned 16.2 ns to 23.5 ns.
+
+In the first attempt the timer capacitor was made the gate of an NMOS
+(W 4.2 um, L 2 um), whose oxide follows the MOS corner and not the
+passives' corner. The hold-off then read 18.5 ns to 21.7 ns at the three
+locked corners and the five crossings, but in the whole run that followed
+the ramped start-up bench at ss counted the armed photon twice, one
+threshold sample at ss did not start idle, and the ff start-up run at
+Miller code 0 with a 100 us ramp stopped on a time step. The cause was not
+found then, and the cap_cmim timer was restored.
+
+In the second attempt the double count was traced. About 6 ns after the
+release, where the damper bit opens, the bench wire's hotspot jumped from
+0 to 0.13 inside one time step with no photon and no overcurrent, and the
+wire then held a weak hotspot near iheal until it grew and was counted.
+The same run with the default gmin or with reltol 5e-5 counted once, so
+the jump is numerical (section 7.9). With the bench wire fixed, the NMOS
+gate capacitor passes the start-up bench at ss and ff and the threshold
+bench at ss (40 samples, every one ready and idle). The gate is now
+W 4.1 um, which centres the spread: 18.1 ns to 21.1 ns at the locked
+corners and crossings, and 17.1 ns to 22.6 ns over the 40 corners above
+(sf, 1.08 V, 85 C and fs, 1.32 V, -40 C are the ends). What remains is the
+supply (about 12% from 1.08 V to 1.32 V) and temperature (about 5%). In the
+first whole run at W 4.1 um one threshold sample at ss (sample 26) started
+its ramps from a 10 us transient fallback with the baseline 226 mV off
+(section 7.6).
 
 7 Benches and flow
 ==================
@@ -408,7 +431,11 @@ the idle operating point: 9 stopped in ngspice and 5 started from its
 transient fallback with rdy low and no wire bias. The bench also took its
 threshold and trip point from a second nwr_bias and nwr_comp with mismatch
 of their own. It now takes every figure from the macro of the sample, and
-sections 1.6 to 1.8 give how each sample reaches the idle state.
+sections 1.6 to 1.8 give how each sample reaches the idle state. Where the
+operating point of a trip-point ramp misses, its transient fallback now
+runs 50 us instead of 10 us, so that the servo settles; sample 26 then
+gives a noise ratio of 39.0 and a pulse fraction of 0.236 (run of that
+sample alone).
 
 7.7 Trip point read at a ramp
 -----------------------------
@@ -427,6 +454,18 @@ ngspice lists, beside each noise source, a total under the device's own
 name. For the kit's compiled PSP and resistor models these totals are
 10^10 times too large, so the contributions are summed in power from the
 sources, and the sum is checked against the output noise.
+
+7.9 Bench wire switching with no photon
+---------------------------------------
+The bench wire's hotspot grew as (1 - h) / tset whenever it was warm and
+carried more than iheal, so an implicit time step had two roots from
+h = 0: the superconducting state and a held hotspot above hmin. At a
+switching event elsewhere in the circuit Newton found the second root,
+and the wire switched with no photon (start-up bench at ss, section 6.3).
+A warm hotspot above iheal now grows as h (1 - h) / tset, so a state near
+0 cannot reach hmin inside one step, while a hotspot set by a photon or
+above icrit still sets as (1 - h) / tset. The held state near iheal is
+unchanged to within 30 nA of wire current.
 
 8 Layout
 ========
@@ -476,12 +515,20 @@ register first.
 
 9.5 Model against the transistors at the map edges
 --------------------------------------------------
-Six of the 17 spot checks of the rate maps disagree (results/maps). At the
+Six of the 17 spot checks of the first rate maps disagreed. At the
 low-bias counting edge, near the 2 uA heal current, the bench wire's 20 nA
-wide step holds a weakly resistive hotspot that the model's hard threshold
-cannot, and at hold-off code 0 the node falls at release in the
-transistors, so that a photon held during the hold-off heals uncounted,
-while in the model it is counted after blanking. The model's 2 ps step also
-leaves the count at the bias edge unsettled (24, 3 and 0 counts at 5, 2
-and 1 ps, tt, bias code 4). The delay agreement at the nominal codes is
-within 3% at every corner.
+wide step holds a weakly resistive hotspot (h about 0.06, 1.94 uA) that
+the model's hard threshold could not, and the model's 2 ps step left the
+count there unsettled (24, 3 and 0 counts at 5, 2 and 1 ps, tt, bias code
+4). The model now uses the bench wire's tanh steps and growth law (section
+7.9), taking the rates from the last state. It then gives the same count
+at 5, 2 and 1 ps at every low-bias spot and settles in the same held state
+as the transistors (1.965 uA, tt, code 4).
+
+At hold-off code 0 a photon that arrives during the hold-off is held near
+iheal through the closed switch, in the model and the transistors alike.
+At the release the switch's charge pulls the transistors' node down by
+about 1.3 mV within 0.15 ns, the wire current falls below iheal and the
+hotspot heals uncounted. The model has no charge injection at the
+release, so it counts that photon after blanking. This is left as it is
+and is listed with the spot checks.

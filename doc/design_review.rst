@@ -245,7 +245,7 @@ following table.
 5 Changes to the plan after the reviews
 =======================================
 
-Two changes to the plan were made while the corners, the layout and the
+Three changes to the plan were made while the corners, the layout and the
 model were closed. They have not had a separate reading of their own. Each
 is listed in the following table with the run that covers it.
 
@@ -265,4 +265,8 @@ is listed in the following table with the run that covers it.
        a port of its own (vbpd), not from vbn.
      - R11, and the headroom of the feed at ss (design notes, section 3.5).
      - rows bias_accuracy and bias_supply_offset: met: 14.3 to 15.7 uA and 14.5 to 15.6 uA (3 sigma of 40)
-
+   * - The hold-off timer's capacitor is the gate of an NMOS (W 4.1 um,
+       L 2 um), not cap_cmim.
+     - The cap_cmim corner and the supply put the hold-off outside 17 ns to
+       23 ns at two corner crossings (design notes, section 6.3).
+     - row crossing_holdoff (signoff/crossings.toml): met: 18.1 to 21.1 ns at the locked corners and the five crossings (timing bench, schematic)

@@ -51,7 +51,7 @@ model and R for the register block.
 | offset_sigma, 40 samples | at most 6 mV | | 5.27 | | E |
 | threshold_noise, 40 samples | at least 10 | | 27.9 to 39.9 | | E |
 | threshold_pulse, 40 samples | at most 0.7 | | 0.231 to 0.301 | | E |
-| jitter (estimate from .noise) | at most 20 ps | 14.0 | 14.9 | 11.3 (not valid, see below) | E |
+| jitter (estimate from .noise) | at most 20 ps | 14.0 | 14.9 | 14.7 | E |
 | bias_accuracy, 15 uA code, 3 sigma of 40 | 14.1 to 15.9 uA | | 14.3 to 15.7 over the corners | | S |
 | stability, Miller 0 to 3 | at least 55 deg | 101 to 111 | 121 to 134 | 91 to 100 | E |
 | power, 10 MHz counts | at most 60 uW | 59.28 | | | E |
@@ -67,17 +67,14 @@ model and R for the register block.
 | review_codes_peak_wire | at most 22 uA | | 10 to 17.9 over the corners | | E |
 | review_local_q, Miller 0 to 3 | at most 1 | 0.74 to 0.82 | 0.82 to 0.86 | 0.73 to 0.87 | E |
 | review_amp_pole | at least 20 MHz | 145 | 105 | 214 | E |
-| holdoff_window, code 2 | 17 to 23 ns | 19.8 | 21.9 | 18.2 | S |
-| blanking_window | 6 to 10 ns | 8.1 | 9.1 | 7.5 | S |
+| holdoff_window, code 2 | 17 to 23 ns | 19.9 | 19.3 | 21.1 | S |
+| blanking_window | 6 to 10 ns | 8.1 | 9.2 | 7.5 | S |
 | steering_window | 3 to 5 ns | 4.0 | 4.6 | 3.6 | S |
 | model_holdoff, code 2 | 17 to 23 ns | 20.2 | 21.5 | 19.1 | M |
 
 Every photon bench also prints ready (rdy high and the wire at its code
 current before the first photon), and it is 1 at every corner, code and
-sample. The jitter estimate at ff is not a valid figure: there the noise
-analyses start from the DC equilibrium of the hold-off loop, with the
-quench switch half on, and the row jitter_idle_op that reports it is on
-the pending list with four recorded attempts. The power row has 0.72 uW
+sample. The power row has 0.72 uW
 of margin.
 
 signoff/core.toml passes DRC and LVS for the three drawn cells and its own
@@ -85,15 +82,12 @@ rows on them (output pole, servo phase margin, comparator offset sigma of
 40 samples at ss), and its planted layout fault is caught by LVS.
 signoff/crossings.toml runs the shortest bench of every block at five
 corner crossings on the schematic. Counting, re-arm and the ramped
-start-up pass at every crossing, and the hold-off at code 2 misses its
-17 ns to 23 ns window at two of them (16.2 ns and 23.5 ns), which
-stays on the pending list. Four
-planted faults are caught, two in circuits (one moves the model's
-hold-off), one in the layout and one in the logic. The count-rate maps
-(make maps) and their transistor spot checks are recorded in results/maps.
-They were made with a hold-off timer on an NMOS gate capacitor that was
-later undone, so they are to be made again, and the spot checks where the
-model and the transistors disagree are on the pending list.
+start-up pass at every crossing, and the hold-off at code 2 lies between
+18.1 ns and 21.1 ns. Four planted faults are caught, two in circuits (one
+moves the model's hold-off), one in the layout and one in the logic. The
+count-rate maps (make maps) and their transistor spot checks are recorded
+in results/maps. The spot checks where the model and the transistors
+disagree (2 of 16, at hold-off code 0) are on the pending list.
 
 ![Counting bench at tt, first photon](doc/img/counting_tt.png)
 
