@@ -152,7 +152,7 @@ hwire m1 8.22 0 5.32 0.16
 
 # o from the centre strip down to the M4 drain
 via $strip_x(3) 6.5
-vwire m2 $strip_x(3) 3.1 6.65
+vwire m2 $strip_x(3) $track(o) 6.65
 via $strip_x(3) $track(o) 2 3
 
 # tail strips up to the tail track, through the well tap
@@ -168,41 +168,45 @@ foreach k {2 4} {
 # ---------------------------------------------------------------------------
 # Mirror M3, M4 under the pair, each with a dummy on its outer side
 # ---------------------------------------------------------------------------
-# Strips from the left: vss, vss, b | o, vss, vss
+# Strips from the left: vss, vss, b | o, vss, vss. M4 sits far enough right
+# that its drain drops from the o track clear of the pair dummy's riser.
 
-fet dummy_l sg13_lv_nmos 0.5 1 1.28 $y_nmos top
-fet M3      sg13_lv_nmos 0.5 1 2.66 $y_nmos top
-fet M4      sg13_lv_nmos 0.5 1 4.64 $y_nmos top
-fet dummy_r sg13_lv_nmos 0.5 1 6.02 $y_nmos top
+set y_mirror 3.0
+fet dummy_l sg13_lv_nmos 1 2 1.5   $y_mirror top
+fet M3      sg13_lv_nmos 1 2 3.88  $y_mirror top
+fet M4      sg13_lv_nmos 1 2 7.79  $y_mirror top
+fet dummy_r sg13_lv_nmos 1 2 10.17 $y_mirror top
 
-foreach x {0.59 1.97 5.33 6.71} {
+foreach x {0.31 2.69 8.98 11.36} {
     vwire m1 $x $y_vss 3.43 0.26
 }
-rect m1 0.46 3.07 1.28 3.8
-rect m1 6.02 3.07 6.84 3.8
+rect m1 0.18 3.07 1.5 3.8
+rect m1 10.17 3.07 11.49 3.8
 
 # gate bar on b, diode to the M3 drain
-hwire m1 3.72 2.66 4.64 0.16
-rect m1 3.22 3.07 3.48 3.8
-via 2.66 3.72
-vwire m2 2.66 3.72 $track(b)
-via 2.66 $track(b) 2 3
+hwire m1 3.72 3.88 7.79 0.16
+rect m1 4.94 3.07 5.2 3.8
+via 3.88 3.72
+vwire m2 3.88 3.72 $track(b)
+via 3.88 $track(b) 2 3
 
-# M4 drain on the o line
-via 3.95 $y_nmos
+# M4 drain from the o track
+via 6.6 3.15
+vwire m2 6.6 3.15 $track(o)
+via 6.6 $track(o) 2 3
 
 # ---------------------------------------------------------------------------
 # Output NMOS: M7 (gate o, drain n1) and M9 (gate n1, drain det)
 # ---------------------------------------------------------------------------
 # Each gate is taken out sideways on Metal1, clear of the drain's Metal2.
 
-fet M7 sg13_lv_nmos 2 0.2 10.1 4.0 top
-vwire m1 9.81 $y_vss 4.93 0.26
-hwire m1 5.22 8.75 10.1 0.16
+fet M7 sg13_lv_nmos 2 0.2 12.2 4.0 top
+vwire m1 11.91 $y_vss 4.93 0.26
+hwire m1 5.22 8.75 12.2 0.16
 via 8.9 5.22
-via 10.39 4.0
-vwire m2 10.39 4.0 $track(n1)
-via 10.39 $track(n1) 2 3
+via 12.49 4.0
+vwire m2 12.49 4.0 $track(n1)
+via 12.49 $track(n1) 2 3
 
 fet M9 sg13_lv_nmos 0.5 0.13 16.61 $y_nmos top
 vwire m1 16.355 $y_vss 3.43 0.26

@@ -34,14 +34,14 @@ C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=b}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l16 lab=vthr}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 lab=tail}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l18 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror diode, strong inversion, off the fast path} -60 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror diode, strong inversion; 2 um^2 so that its mismatch stays below the pair's} -60 370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l19 lab=b}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l20 lab=b}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M4 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror output, small so that o is light} 240 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror output, same unit as the diode} 240 370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l23 lab=o}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l24 lab=b}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l25 lab=vss}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {nwr_delay.sch   hold-off, steering and blanking timers} -400 -560 0 0 0.4 0.4 {}
-T {Timers discharge their capacitor with bias units to half supply, so the delay scales as C vdd / I} -400 -500 0 0 0.25 0.25 {}
+T {Timers discharge their capacitor with bias units to about half supply, so the delay scales as C vdd / I} -400 -500 0 0 0.25 0.25 {}
 T {Estimated wire loads, added at the top level: q 20 fF, steer 20 fF, blank 5 fF} -400 -470 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
@@ -84,12 +84,12 @@ C {devices/lab_pin.sym} 1220 270 0 0 {name=l41 lab=hm}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l42 lab=holdoff2}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l43 lab=h4}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MCX l=2u w=4.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {gate capacitor, 20 ns at 3 units; follows the MOS corner, not the 10% cap_cmim corner} 1440 370 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1520 270 0 0 {name=l45 lab=vss}
-C {devices/lab_pin.sym} 1480 300 0 0 {name=l46 lab=x}
-C {devices/lab_pin.sym} 1520 330 0 0 {name=l195 lab=vss}
-C {devices/lab_pin.sym} 1520 300 0 0 {name=l196 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MCX l=2u w=4.46u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS gate capacitor in its own well at x, 20 ns at 3 units. Its oxide and threshold move against the trip point at sf and fs, where an NMOS capacitor moved with it.} 1440 370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 270 0 0 {name=l45 lab=x}
+C {devices/lab_pin.sym} 1480 300 0 0 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 1520 330 0 0 {name=l195 lab=x}
+C {devices/lab_pin.sym} 1520 300 0 0 {name=l196 lab=x}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN10 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {long, threshold near half supply} -60 670 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l47 lab=x1}
