@@ -8,11 +8,10 @@ export PDK      := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES   := nwr_bias nwr_dac nwr_input nwr_amp nwr_servo nwr_comp nwr_latch nwr_delay
-CORE     := nwr_amp nwr_servo nwr_comp
 NETDIR   := build/netlist
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
 GDSDIR   := build/layout
-LAYOUTS  := $(CORE:%=$(GDSDIR)/%.gds)
+LAYOUTS  := $(LEAVES:%=$(GDSDIR)/%.gds)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL  := tt_1v20_27c
 CORNERS  := tt_1v20_27c ss_1v08_m40c ff_1v32_85c
@@ -39,7 +38,7 @@ $(NETDIR)/%.spice: xschem/%.sch xschem/%.sym
 
 layout: $(LAYOUTS)
 
-# core layouts; Magic exits 0 after a script error, so the GDS is checked
+# leaf layouts; Magic exits 0 after a script error, so the GDS is checked
 $(GDSDIR)/%.gds: layout/%.tcl layout/resistor_layers.py
 	@mkdir -p $(GDSDIR)
 	GDS_DIR=$(GDSDIR) magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(GDSDIR)/$*.log 2>&1

@@ -59,6 +59,11 @@ xcq3     q3      0     cap_cmim w=8.2u l=8.2u m=1
 xcc3     count3  0     cap_cmim w=7u l=7u m=1
 xcs3     steer3  0     cap_cmim w=7u l=7u m=1
 
+* The latch is bistable at the operating point, and the drawn latch can
+* settle there on its unstable state; each loop starts idle, as rdy
+* leaves it.
+.ic v(xlatch1.qi)=0 v(xlatch2.qi)=0 v(xlatch3.qi)=0
+
 .control
 set num_threads=1
 save v(vdd) v(det) v(q1) v(steer1) v(blank1) v(q2) v(q3) v(steer3) v(blank3) vsupply#branch

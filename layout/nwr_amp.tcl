@@ -215,11 +215,11 @@ tap p 39.5 0.6 40.0 34.7
 # ---------------------------------------------------------------------------
 # Load M3
 # ---------------------------------------------------------------------------
-# The 18 fingers of 2/2 um are drawn as rows of 6. Sources tie down
+# The 15 fingers of 2/2 um are drawn as rows of 5. Sources tie down
 # to the n+ strip under each row, drains (pd) go up to a bar and a bus on
 # the right, gates (vbp) join on the left.
 
-foreach {name fingers y} {M3a 6 32.8  M3b 6 36.8  M3c 6 40.8} {
+foreach {name fingers y} {M3a 5 32.8  M3b 5 36.8  M3c 5 40.8} {
     set x [expr {2.0 + ($fingers * 2.38 + 0.3) / 2}]
     place $name sg13_lv_pmos $x $y [concat $mos [list w 2 l 2 nf $fingers]]
     set sources {}

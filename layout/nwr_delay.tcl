@@ -150,15 +150,15 @@ proc row {kind entries} {
 # ---------------------------------------------------------------------------
 # Devices
 # ---------------------------------------------------------------------------
-# From the left: q inverse, hold-off code switches and bias units, the
-# start switch beside the gate capacitor MCX so that x stays short, then
-# the steering and blanking timers. The hold-off units are fingers of one
-# 1u/2u unit side by side, so that the code steps keep their 1:1:2:4 ratio.
+# From the left: hold-off code switches and bias units, the start switch
+# beside the gate capacitor MCX so that x stays short, the steering timer,
+# then q's inverse beside the blanking timer that uses it. The hold-off
+# units are fingers of one 1u/2u unit side by side, so that the code steps
+# keep their 1:1:2:4 ratio.
 # Each entry: name, w per finger, l, fingers, nets in strip
 # order with the gate second, and a model where it is not the row's own.
 
 set n_end [row n {
-    {MN1   0.5 0.13 1 {vss   q         qb}}
     {MN7   0.5 0.13 1 {hm    holdoff0  h1}}
     {MN8   0.5 0.13 1 {hm    holdoff1  h2}}
     {MN9   0.5 0.13 1 {hm    holdoff2  h4}}
@@ -168,7 +168,7 @@ set n_end [row n {
     {MN6   1   2    4 {vss   vbn       h4    vss   h4    vss}}
     {MN2   1   0.13 1 {x     q         hm}}
     {gap   1.4}
-    {MCX   2.23 2   2 {x     vss       x     x}  sg13_lv_pmos}
+    {MCX   2.15 2   2 {x     vss       x     x}  sg13_lv_pmos}
     {gap   0.3}
     {MN10  0.5 0.5  1 {vss   x         x1}}
     {MN11  0.4 0.13 1 {vss   x1        x2}}
@@ -181,6 +181,7 @@ set n_end [row n {
     {MN18  0.8 0.13 1 {s3    yh        vss}}
     {MN19  2   0.13 1 {steer n1        s4}}
     {MN20  2   0.13 1 {s4    rdy       vss}}
+    {MN1   0.5 0.13 1 {vss   q         qb}}
     {MN21  1   0.13 1 {z     qb        zm}}
     {MN22  2   2    3 {vss   vbn       zm    vss   zm}}
     {MN23  0.5 0.5  1 {vss   z         z1}}
@@ -192,7 +193,6 @@ set n_end [row n {
 }]
 
 set p_end [row p {
-    {MP1   1   0.13 1 {vdd   q         qb}}
     {gap   27.71}
     {MP2   1   0.13 1 {x     q         vdd}}
     {gap   7.48}
@@ -207,6 +207,7 @@ set p_end [row p {
     {MP18  0.6 0.13 1 {n1    yh        vdd}}
     {MP19  2   0.13 1 {vdd   n1        steer}}
     {MP20  2   0.13 1 {steer rdy       vdd}}
+    {MP1   1   0.13 1 {vdd   q         qb}}
     {MP21  1   0.13 1 {vdd   qb        z}}
     {gap   8.16}
     {MP23  1.5 0.5  1 {vdd   z         z1}}
@@ -228,7 +229,7 @@ set width [expr {max($n_end, $p_end) + 0.7}]
 lassign $extent(MCX) mcx_left mcx_right
 set well_left  [expr {$mcx_left - 1.2}]
 set well_right [expr {$mcx_right + 0.46}]
-rect nwell $well_left [expr {$y_ntop - 2.23 - 0.31}] $well_right [expr {$y_ntop + 0.31}]
+rect nwell $well_left [expr {$y_ntop - 2.15 - 0.31}] $well_right [expr {$y_ntop + 0.31}]
 tap nsd v [expr {$y_ntop - 1.9}] [expr {$y_ntop - 0.2}] [expr {$well_left + 0.55}]
 rect m1 [expr {$well_left + 0.42}] [expr {$y_ntop - 1.9}] [expr {$well_left + 0.68}] [expr {$y_ntop - 0.2}]
 rect m1 [expr {$well_left + 0.42}] [expr {$y_ntop - 1.2}] $mcx_left [expr {$y_ntop - 0.9}]
@@ -270,9 +271,9 @@ foreach lane $lanes {
 }
 
 # timer capacitors: top plate on its node, bottom plate on vss
-set capacitors {CY y 50.0 CZ z 72.0}
-foreach {name net cx} $capacitors {
-    lappend stubs [list $net:top [expr {$cx + 5.1}] $track($net)]
+set capacitors {CY y 50.0 6.5 CZ z 72.0 6.3}
+foreach {name net cx side} $capacitors {
+    lappend stubs [list $net:top [expr {$cx + $side / 2.0 + 1.6}] $track($net)]
 }
 
 foreach net [array names track] {
@@ -289,8 +290,9 @@ foreach net [array names track] {
         rect m2 [expr {$x - 0.15}] [expr {min($y, $track($net))}] [expr {$x + 0.15}] [expr {max($y, $track($net))}]
         via $x $track($net) 2 3
     }
-    set x1 [expr {[lsearch $inputs $net] >= 0 ? 0 : [tcl::mathfunc::min {*}$xs] - 0.15}]
-    set x2 [expr {[lsearch $outputs $net] >= 0 ? $width : [tcl::mathfunc::max {*}$xs] + 0.15}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    set x1 [expr {min($x1, $x2 - 0.6)}]
     set span($net) [list $x1 $x2]
     rect m3 $x1 [expr {$track($net) - 0.15}] $x2 [expr {$track($net) + 0.15}]
 }
@@ -328,20 +330,20 @@ foreach lane $lanes {
 # ---------------------------------------------------------------------------
 # Timer capacitors
 # ---------------------------------------------------------------------------
-# Each 7 um cap_cmim lies over the NMOS row with its Metal5 plate on vss,
+# Each cap_cmim lies over the NMOS row with its Metal5 plate on vss,
 # which shields the top plate from the devices below. The top plate is
 # taken right, off the MIM, to a TopVia1 on a Metal5 island that drops to
 # its track.
 
-set cap_y 4.4
-foreach {name net cx} $capacitors {
-    set cell_def [magic::gencell_makecell sg13g2::cap_cmim w 7 l 7]
+foreach {name net cx side} $capacitors {
+    set cap_y [expr {$side / 2.0 + 0.9}]
+    set cell_def [magic::gencell_makecell sg13g2::cap_cmim w $side l $side]
     box values 0 0 0 0
     getcell $cell_def child 0 0 parent ${cx}um ${cap_y}um
     identify $name
 
-    set island [expr {$cx + 5.1}]
-    rect m6 [expr {$cx + 3.0}] [expr {$cap_y - 1.0}] [expr {$island + 0.8}] [expr {$cap_y + 1.0}]
+    set island [expr {$cx + $side / 2.0 + 1.6}]
+    rect m6 [expr {$cx + $side / 2.0 - 0.5}] [expr {$cap_y - 1.0}] [expr {$island + 0.8}] [expr {$cap_y + 1.0}]
     rect m5 [expr {$island - 0.5}] [expr {$cap_y - 0.5}] [expr {$island + 0.5}] [expr {$track($net) + 0.2}]
     lappend cuts [list via5 $island $cap_y]
     via $island $track($net) 3 5
@@ -373,11 +375,10 @@ foreach cut $cuts {
 
 pin vdd m1 0 [expr {$y_vdd - 0.3}] 1.0 [expr {$y_vdd + 0.3}]
 pin vss m1 0 [expr {$y_vss - 0.3}] 1.0 [expr {$y_vss + 0.3}]
-foreach net $inputs {
-    pin $net m3 0 [expr {$track($net) - 0.15}] 0.4 [expr {$track($net) + 0.15}]
-}
-foreach net $outputs {
-    pin $net m3 [expr {$width - 0.4}] [expr {$track($net) - 0.15}] $width [expr {$track($net) + 0.15}]
+foreach net [concat $inputs $outputs] {
+    lassign $span($net) x1 x2
+    set x [expr {[lsearch $inputs $net] >= 0 ? $x1 : $x2 - 0.3}]
+    pin $net m3 $x [expr {$track($net) - 0.15}] [expr {$x + 0.3}] [expr {$track($net) + 0.15}]
 }
 
 file mkdir $out_dir

@@ -61,8 +61,8 @@ proc pin {name layer x1 y1 x2 y2} {
 
 set y_vss   0.3
 set y_ntop  3.0
-set y_pbot  12.6
-set y_vdd   15.9
+set y_pbot  7.6
+set y_vdd   10.9
 set x_start 1.2
 
 array set cells {}
@@ -177,16 +177,28 @@ set width [expr {max($n_end, $p_end) + 0.7}]
 # ---------------------------------------------------------------------------
 # Metal3 tracks
 # ---------------------------------------------------------------------------
-# Inputs enter on the left edge and outputs leave on the right. q and count
-# take the tracks nearest the PMOS row, away from det.
+# Nets on one line share a track where their spans do not meet, so that the
+# channel and every riser stay short; the latch nodes qi, qb and qn are the
+# set path's load. Nets of the NMOS row alone lie low, of the PMOS row high.
 
-set track_y 3.9
-foreach net {det blank blankb rdy rdyb s1 rst qb qi s2 r1 r2 qn count q} {
-    set track($net) $track_y
-    set track_y [expr {$track_y + 0.54}]
+set lanes {
+    {s1 rst qn}
+    {det qi q}
+    {blank qb count}
+    {blankb r2}
+    {rdy s2 r1}
+    {rdyb}
 }
 set inputs  {det blank rdy rst}
 set outputs {q count}
+
+set track_y 3.9
+foreach lane $lanes {
+    foreach net $lane {
+        set track($net) $track_y
+    }
+    set track_y [expr {$track_y + 0.54}]
+}
 
 foreach net [array names track] {
     set xs {}
@@ -198,12 +210,15 @@ foreach net [array names track] {
         rect m2 [expr {$x - 0.15}] [expr {min($y, $track($net))}] [expr {$x + 0.15}] [expr {max($y, $track($net))}]
         via $x $track($net) 2 3
     }
-    set x1 [expr {[lsearch $inputs $net] >= 0 ? 0 : [tcl::mathfunc::min {*}$xs] - 0.15}]
-    set x2 [expr {[lsearch $outputs $net] >= 0 ? $width : [tcl::mathfunc::max {*}$xs] + 0.15}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+    set x1 [expr {min($x1, $x2 - 0.6)}]
+    set span($net) [list $x1 $x2]
     rect m3 $x1 [expr {$track($net) - 0.15}] $x2 [expr {$track($net) + 0.15}]
 }
 
-# Metal2 stubs of different nets closer than the via pitch would short
+# Metal2 stubs of different nets closer than the via pitch would short,
+# and so would two nets on one track whose spans meet.
 foreach a $stubs {
     foreach b $stubs {
         lassign $a net_a xa ya
@@ -215,6 +230,18 @@ foreach a $stubs {
         set b2 [expr {max($yb, $track($net_b))}]
         if {$a1 < $b2 + 0.51 && $b1 < $a2 + 0.51} {
             error "stubs of $net_a and $net_b meet near x = $xa"
+        }
+    }
+}
+foreach lane $lanes {
+    foreach a $lane {
+        foreach b $lane {
+            if {$a eq $b} continue
+            lassign $span($a) a1 a2
+            lassign $span($b) b1 b2
+            if {$a1 < $b2 + 0.205 && $b1 < $a2 + 0.205} {
+                error "tracks of $a and $b meet"
+            }
         }
     }
 }
@@ -240,11 +267,10 @@ foreach cut $cuts {
 
 pin vdd m1 0 [expr {$y_vdd - 0.3}] 1.0 [expr {$y_vdd + 0.3}]
 pin vss m1 0 [expr {$y_vss - 0.3}] 1.0 [expr {$y_vss + 0.3}]
-foreach net $inputs {
-    pin $net m3 0 [expr {$track($net) - 0.15}] 0.4 [expr {$track($net) + 0.15}]
-}
-foreach net $outputs {
-    pin $net m3 [expr {$width - 0.4}] [expr {$track($net) - 0.15}] $width [expr {$track($net) + 0.15}]
+foreach net [concat $inputs $outputs] {
+    lassign $span($net) x1 x2
+    set x [expr {[lsearch $inputs $net] >= 0 ? $x1 : $x2 - 0.3}]
+    pin $net m3 $x [expr {$track($net) - 0.15}] [expr {$x + 0.3}] [expr {$track($net) + 0.15}]
 }
 
 file mkdir $out_dir

@@ -5,40 +5,12 @@
 
 module nwr_model_tb;
 
-  // -------------------------------------------------------------------------
-  // Run settings (plusargs)
-  // -------------------------------------------------------------------------
-  integer photon_count = 10;
-  real    first_ns     = 100.0;
-  real    period_ns    = 50.0;
-  integer bias_code    = 20;
-  integer quench_code  = 32;
-  integer miller_code  = 1;
-  integer holdoff_code = 2;
-  string  wave_path;
+  `include "nwr_run.svh"
 
-  // The wire counts as latched when, 100 ns after the last photon, its
-  // hotspot is still open or it carries less than 80% of the code current,
-  // the rule of the transistor photon benches.
-  localparam real LATCH_CHECK_NS = 100.0;
-  localparam real REBIAS_SHARE   = 0.8;
-  localparam real BASELINE_LEAD  = 0.5;
+  string wave_path;
 
-  reg        photon;
-  reg [5:0]  bias;
-  reg [6:0]  quench;
-  reg [1:0]  miller;
-  reg [2:0]  holdoff;
-  wire       count;
-
-  nwr_model dut (
-    .photon  (photon),
-    .bias    (bias),
-    .quench  (quench),
-    .miller  (miller),
-    .holdoff (holdoff),
-    .count   (count)
-  );
+  // vamp is sampled this long before each photon for the baseline
+  localparam real BASELINE_LEAD = 0.5;
 
   // -------------------------------------------------------------------------
   // Records
@@ -99,9 +71,6 @@ module nwr_model_tb;
   // -------------------------------------------------------------------------
   integer index;
   real    stop_ns;
-  real    nominal;
-  real    wire_end;
-  real    hotspot_end;
   integer latched;
   integer first_delay_found;
   real    delay;
@@ -111,14 +80,11 @@ module nwr_model_tb;
   integer position;
 
   initial begin
-    void'($value$plusargs("photons=%d", photon_count));
-    void'($value$plusargs("first_ns=%f", first_ns));
-    void'($value$plusargs("period_ns=%f", period_ns));
-    void'($value$plusargs("bias=%d", bias_code));
-    void'($value$plusargs("quench=%d", quench_code));
-    void'($value$plusargs("miller=%d", miller_code));
-    void'($value$plusargs("holdoff=%d", holdoff_code));
-    if (photon_count < 1 || photon_count > 256)
+    photon_count = 10;
+    first_ns     = 100.0;
+    period_ns    = 50.0;
+    read_settings("nwr_model_tb");
+    if (photon_count > 256)
       $fatal(1, "nwr_model_tb: photons must lie between 1 and 256");
     wave_handle = 0;
     if ($value$plusargs("wave=%s", wave_path)) begin
@@ -127,12 +93,6 @@ module nwr_model_tb;
         $fatal(1, "nwr_model_tb: cannot write %s", wave_path);
       $fdisplay(wave_handle, "time node wire vamp hotspot count dac switch");
     end
-
-    photon = 1'b0;
-    bias = bias_code;
-    quench = quench_code;
-    miller = miller_code;
-    holdoff = holdoff_code;
 
     for (index = 0; index < photon_count; index = index + 1) begin
       #(first_ns + index * period_ns - BASELINE_LEAD - $realtime);
@@ -149,10 +109,7 @@ module nwr_model_tb;
     // latch check, as the transistor benches make it
     stop_ns = first_ns + (photon_count - 1) * period_ns + LATCH_CHECK_NS;
     #(stop_ns - $realtime);
-    nominal = bias_code * dut.code_step_ua * 1e-6;
-    wire_end = (dut.wire_current < 0.0) ? -dut.wire_current : dut.wire_current;
-    hotspot_end = dut.hotspot;
-    latched = (hotspot_end > dut.hmin || wire_end < REBIAS_SHARE * nominal) ? 1 : 0;
+    latched = latched_now();
 
     // delays: the first count after each photon, before the next photon
     first_delay_found = 0;
@@ -188,7 +145,7 @@ module nwr_model_tb;
       $display("count_width_ns = %.6f", first_fall - count_times[0]);
     $display("peak_wire_ua = %.6f", peak_wire * 1e6);
     $display("node_peak_mv = %.6f", peak_node * 1e3);
-    $display("wire_end_ua = %.6f", wire_end * 1e6);
+    $display("wire_end_ua = %.6f", wire_end() * 1e6);
     $display("vamp_base_min_mv = %.6f", vamp_base_min * 1e3);
     $display("vamp_base_max_mv = %.6f", vamp_base_max * 1e3);
     if (wave_handle != 0) begin

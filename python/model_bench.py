@@ -47,14 +47,16 @@ def read(path):
 
 
 def prepare(work, header, netlist):
-    loads = model_decks.wire_loads(read(os.path.join(ROOT, "spice", "nwr_top.spice")))
+    top = read(os.path.join(ROOT, "spice", "nwr_top.spice"))
+    loads = model_decks.wire_loads(top)
+    blocks = model_decks.top_blocks(top)
     folders = {}
     for name in DECKS:
         folder = os.path.join(work, name)
         shutil.rmtree(folder, ignore_errors=True)
         os.makedirs(folder)
         template = read(os.path.join(ROOT, "bench", "model", f"{name}.spice"))
-        deck = model_decks.render(template, header, netlist, ROOT, loads)
+        deck = model_decks.render(template, header, netlist, ROOT, loads, blocks)
         with open(os.path.join(folder, f"{name}.spice"), "w") as handle:
             handle.write(deck)
         folders[name] = folder
@@ -195,7 +197,7 @@ def main():
         # decks and the compiled model
         folders = prepare(work, header, netlist)
         compiled = subprocess.run(
-            ["iverilog", "-g2012", "-o", os.path.join(work, "nwr_model.vvp"),
+            ["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", os.path.join(work, "nwr_model.vvp"),
              os.path.join(ROOT, "model", "nwr_model.sv"),
              os.path.join(ROOT, "model", "nwr_model_tb.sv")],
             capture_output=True, text=True)

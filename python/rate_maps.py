@@ -94,7 +94,7 @@ def map_parameters(corner, step_ns):
 def compile_model():
     os.makedirs(WORK, exist_ok=True)
     target = os.path.join(WORK, "nwr_map.vvp")
-    result = subprocess.run(["iverilog", "-g2012", "-o", target,
+    result = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", target,
                              os.path.join(ROOT, "model", "nwr_model.sv"),
                              os.path.join(ROOT, "model", "nwr_map_tb.sv")],
                             capture_output=True, text=True)

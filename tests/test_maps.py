@@ -266,7 +266,8 @@ def map_model(tmp_path_factory):
     if not (shutil.which("iverilog") and shutil.which("vvp")):
         pytest.fail("iverilog and vvp are needed for the map testbench")
     target = tmp_path_factory.mktemp("map") / "nwr_map.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(target), str(ROOT / "model" / "nwr_model.sv"),
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(target),
+                    str(ROOT / "model" / "nwr_model.sv"),
                     str(ROOT / "model" / "nwr_map_tb.sv")], check=True)
     return str(target)
 

@@ -200,6 +200,10 @@ def test_spice_numbers():
 def test_log_figures_and_failures():
     text = "a = 1.5\nb = \nc = nan\nd = 2e-3\nnoise line\n"
     assert model_decks.figures(text) == {"a": 1.5, "d": 2e-3}
+    assert list(model_decks.figure_lines("x = 2\nx = 1\n", strict=True)) == [("x", 2.0), ("x", 1.0)]
+    for garbled in ("b = \n", "c = nan\n"):
+        with pytest.raises(ValueError):
+            list(model_decks.figure_lines(garbled, strict=True))
     log = "ok\nError: measure  f_low  when(WHEN) : out of interval\nWarning: Transient op used\n"
     assert len(model_decks.failures(log)) == 2
     assert model_decks.failures("x = 1\n") == []
@@ -233,6 +237,24 @@ def test_render_fills_every_placeholder():
         model_decks.wire_loads("no loads here\n")
 
 
+def test_blocks_follow_the_top_level_wiring():
+    top = (".subckt nwr_top vdd vss snspd\n"
+           "xamp vdd vss snspd\n+ vamp nwr_amp\n"
+           "xcomp vdd vss vamp det nwr_comp\n"
+           "cw_vamp vamp vss 4f\n.ends nwr_top\n"
+           "xother a b c nwr_amp\n")
+    blocks = model_decks.top_blocks(top)
+    assert set(blocks) == {"xamp", "xcomp"}
+    text = model_decks.render("@BLOCKS xcomp xamp:vamp=probe@\n", "h", "n", "/r", {}, blocks)
+    assert text == "xcomp vdd 0 vamp det nwr_comp\nxamp vdd 0 snspd probe nwr_amp\n"
+    with pytest.raises(ValueError):
+        model_decks.render("@BLOCKS xlatch@\n", "h", "n", "/r", {}, blocks)
+    with pytest.raises(ValueError):
+        model_decks.render("@BLOCKS xamp:det=probe@\n", "h", "n", "/r", {}, blocks)
+    with pytest.raises(ValueError):
+        model_decks.top_blocks("xamp a b nwr_amp\n")
+
+
 def test_parameter_file_refuses_bad_entries():
     text = model_decks.parameter_file({"amp_gain": 12.5, "lk_nh": 50.0}, "test")
     assert text.splitlines()[1].split() == ["amp_gain", "12.5"]
@@ -250,7 +272,8 @@ def test_parameter_file_refuses_bad_entries():
 def model(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
     compiled = folder / "nwr_model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "model" / "nwr_model.sv"),
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(compiled),
+                    str(ROOT / "model" / "nwr_model.sv"),
                     str(ROOT / "model" / "nwr_model_tb.sv")], check=True)
     return compiled
 

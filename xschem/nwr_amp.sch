@@ -34,12 +34,12 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l10 lab=vbnc}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l11 lab=nd}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l12 lab=vss}
 T {cascode kept narrow: its drain is part of the 40 fF at vamp} 840 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M3 l=2u w=36u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M3 l=2u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l13 lab=pd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=vdd}
-T {18 bias units, 18 uA; 25 uA gave no less jitter and 5 uW more} 1140 60 0 0 0.2 0.2 {}
+T {15 bias units, 15 uA; 25 uA gave no less jitter and 8 uW more} 1140 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M4 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l17 lab=vamp}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l18 lab=vbpc}

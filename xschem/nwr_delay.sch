@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 1220 270 0 0 {name=l41 lab=hm}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l42 lab=holdoff2}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l43 lab=h4}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MCX l=2u w=4.46u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=MCX l=2u w=4.3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PMOS gate capacitor in its own well at x, 20 ns at 3 units. Its oxide and threshold move against the trip point at sf and fs, where an NMOS capacitor moved with it.} 1440 370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 270 0 0 {name=l45 lab=x}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l46 lab=vss}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 620 870 0 0 {name=l79 lab=sm}
 C {devices/lab_pin.sym} 580 900 0 0 {name=l80 lab=vbn}
 C {devices/lab_pin.sym} 620 930 0 0 {name=l81 lab=vss}
 C {devices/lab_pin.sym} 620 900 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=CY model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 900 0 0 {name=CY model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
 T {smallest cmim} 840 970 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 870 0 0 {name=l83 lab=y}
 C {devices/lab_pin.sym} 900 930 0 0 {name=l84 lab=vss}
@@ -238,7 +238,7 @@ C {devices/lab_pin.sym} 20 1770 0 0 {name=l141 lab=zm}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l142 lab=vbn}
 C {devices/lab_pin.sym} 20 1830 0 0 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CZ model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=CZ model=cap_cmim w=6.3u l=6.3u m=1 spiceprefix=X}
 T {smallest cmim} 240 1870 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 1770 0 0 {name=l145 lab=z}
 C {devices/lab_pin.sym} 300 1830 0 0 {name=l146 lab=vss}

@@ -18,24 +18,24 @@ riref    iref    0        1g
 
 * codes through 1 kohm: bias 20, quench 32, hold-off 2 (3 in the last run)
 vhigh    high    0        {vdd}
-rb5      0       b5       1k
-rb4      high    b4       1k
-rb3      0       b3       1k
-rb2      high    b2       1k
-rb1      0       b1       1k
-rb0      0       b0       1k
-rqc6     0       qc6      1k
-rqc5     high    qc5      1k
-rqc4     0       qc4      1k
-rqc3     0       qc3      1k
-rqc2     0       qc2      1k
-rqc1     0       qc1      1k
-rqc0     0       qc0      1k
-rh2      0       h2       1k
-rh1      high    h1       1k
+rb5      0       bias5    1k
+rb4      high    bias4    1k
+rb3      0       bias3    1k
+rb2      high    bias2    1k
+rb1      0       bias1    1k
+rb0      0       bias0    1k
+rqc6     0       quench6  1k
+rqc5     high    quench5  1k
+rqc4     0       quench4  1k
+rqc3     0       quench3  1k
+rqc2     0       quench2  1k
+rqc1     0       quench1  1k
+rqc0     0       quench0  1k
+rh2      0       holdoff2 1k
+rh1      high    holdoff1 1k
 vselect  select  0        0
 bh0      hc0     0        v = v(select) * v(high)
-rh0      hc0     h0       1k
+rh0      hc0     holdoff0 1k
 
 * vamp: from vset down at v(rate) V/s from 5 ns, held 250 mV below vset,
 * back up over 4 ns from 14 ns
@@ -44,13 +44,8 @@ bdrive   drive   0        v = v(vset) - min(v(rate) * max(time - 5n, 0), 0.25)
 +                         * min(max((18n - time) / 4n, 0), 1)
 rdrive   drive   vamp     1k
 
-* blocks, wired as in nwr_top
-xbias  vdd 0 iref vbp vbpc vbn vbnc vset vset_amp vthr rdy vbpd nwr_bias
-xcomp  vdd 0 vbp vamp vthr det nwr_comp
-xlatch vdd 0 det blank rst rdy q count nwr_latch
-xdelay vdd 0 vbn q rdy h2 h1 h0 rst steer blank nwr_delay
-xinput vdd 0 vbn q qc6 qc5 qc4 qc3 qc2 qc1 qc0 snspd nwr_input
-xdac   vdd vdd_bias 0 vbp vbn vbpd b5 b4 b3 b2 b1 b0 steer wire nwr_dac
+* blocks as nwr_top wires them; the DAC feeds the held wire, not the node
+@BLOCKS xbias xcomp xlatch xdelay xinput xdac:snspd=wire@
 cload  count 0 50f
 @LOADS vamp det q steer blank rst vthr vset@
 

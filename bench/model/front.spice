@@ -18,31 +18,26 @@ riref    iref    0        1g
 
 * codes: bias 20, quench 32 with q low, miller 1, steer low
 vhigh    high    0        {vdd}
-rb5      0       b5       1k
-rb4      high    b4       1k
-rb3      0       b3       1k
-rb2      high    b2       1k
-rb1      0       b1       1k
-rb0      0       b0       1k
+rb5      0       bias5    1k
+rb4      high    bias4    1k
+rb3      0       bias3    1k
+rb2      high    bias2    1k
+rb1      0       bias1    1k
+rb0      0       bias0    1k
 rq       0       q        1k
 rsteer   0       steer    1k
-rqc6     0       qc6      1k
-rqc5     high    qc5      1k
-rqc4     0       qc4      1k
-rqc3     0       qc3      1k
-rqc2     0       qc2      1k
-rqc1     0       qc1      1k
-rqc0     0       qc0      1k
+rqc6     0       quench6  1k
+rqc5     high    quench5  1k
+rqc4     0       quench4  1k
+rqc3     0       quench3  1k
+rqc2     0       quench2  1k
+rqc1     0       quench1  1k
+rqc0     0       quench0  1k
 rm1      0       miller1  1k
 rm0      high    miller0  1k
 
-* blocks, wired as in nwr_top
-xbias  vdd 0 iref vbp vbpc vbn vbnc vset vset_amp vthr rdy vbpd nwr_bias
-xdac   vdd vdd_bias 0 vbp vbn vbpd b5 b4 b3 b2 b1 b0 steer snspd nwr_dac
-xinput vdd 0 vbn q qc6 qc5 qc4 qc3 qc2 qc1 qc0 snspd nwr_input
-xamp   vdd 0 vbp vbpc vbnc snspd vservo vset_amp vamp nwr_amp
-xservo vdd 0 vbp vbn vamp vset_in miller1 miller0 vservo nwr_servo
-xcomp  vdd 0 vbp vamp vthr det nwr_comp
+* blocks as nwr_top wires them; the servo's reference comes through vdrive
+@BLOCKS xbias xdac xinput xamp xservo:vset=vset_in xcomp@
 vdrive vset_in vset 0 ac 0
 
 * latch input as the load of det

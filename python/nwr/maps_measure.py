@@ -2,9 +2,9 @@
 # maps_measure.py   counts, windows and edges of photon trains
 # ---------------------------------------------------------------------------
 import math
-import re
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+from nwr import model_decks
+
 MODEL_FIGURES = ("photons", "counts", "first_ns", "period_ns", "model_afterpulses",
                  "latched", "latch_events", "hotspot_end", "wire_end_ua")
 
@@ -29,20 +29,14 @@ def parse_run(text):
     """Figures and count times ('count_ns = t' lines) of one map testbench run."""
     figures = {}
     counts = []
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError as error:
-            raise MapError(f"not a number in {line.strip()!r}") from error
-        if not math.isfinite(value):
-            raise MapError(f"not finite: {line.strip()!r}")
-        if match.group(1) == "count_ns":
-            counts.append(value)
-        else:
-            figures[match.group(1)] = value
+    try:
+        for name, value in model_decks.figure_lines(text, strict=True):
+            if name == "count_ns":
+                counts.append(value)
+            else:
+                figures[name] = value
+    except ValueError as error:
+        raise MapError(str(error)) from error
     missing = [name for name in MODEL_FIGURES if name not in figures]
     if missing:
         raise MapError(f"the run printed no {', '.join(missing)}")

@@ -73,12 +73,40 @@ def nanowire_parameters(snspd_text):
     return result
 
 
+def top_blocks(top_text):
+    """Leaf instances of nwr_top, as {name: [node, ..., subcircuit]}."""
+    lines = []
+    for line in top_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    blocks = {}
+    inside = False
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == "nwr_top":
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            blocks[fields[0]] = fields[1:]
+    if not blocks:
+        raise ValueError("no leaf instances in nwr_top")
+    return blocks
+
+
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
 
-def render(template, header, netlist, root, loads):
-    """Fill a deck template: @HEADER@, @NETLIST@, @ROOT@ and @LOADS net ...@."""
+def render(template, header, netlist, root, loads, blocks=None):
+    """Fill a deck template: @HEADER@, @NETLIST@, @ROOT@, @LOADS net ...@ and
+    @BLOCKS name[:net=other,...] ...@, the last as nwr_top wires its leaves
+    with vss on ground and the listed nets of one instance renamed."""
     def routing(match):
         lines = []
         for net in match.group(1).split():
@@ -88,9 +116,26 @@ def render(template, header, netlist, root, loads):
             lines.append(f"{name} {net} 0 {value}")
         return "\n".join(lines)
 
+    def instances(match):
+        lines = []
+        for entry in match.group(1).split():
+            name, _, renames = entry.partition(":")
+            if not blocks or name not in blocks:
+                raise ValueError(f"nwr_top has no instance {name}")
+            *nodes, subcircuit = blocks[name]
+            swap = {"vss": "0"}
+            for rename in filter(None, renames.split(",")):
+                net, _, other = rename.partition("=")
+                if net not in nodes or not other:
+                    raise ValueError(f"{name} has no net {net} to rename")
+                swap[net] = other
+            lines.append(" ".join([name] + [swap.get(node, node) for node in nodes] + [subcircuit]))
+        return "\n".join(lines)
+
     text = template.replace("@HEADER@", header).replace("@NETLIST@", netlist)
     text = text.replace("@ROOT@", root)
     text = re.sub(r"@LOADS ([^@\n]*)@", routing, text)
+    text = re.sub(r"@BLOCKS ([^@\n]*)@", instances, text)
     if "@" in text:
         raise ValueError("a placeholder is left in the deck")
     return text
@@ -100,9 +145,9 @@ def render(template, header, netlist, root, loads):
 # Logs
 # ---------------------------------------------------------------------------
 
-def figures(text):
-    """Lines 'name = number' of a log, as a dict; other lines are ignored."""
-    result = {}
+def figure_lines(text, strict=False):
+    """(name, value) for each line 'name = number' of a log, in order. A value
+    that is no finite number is skipped, or refused where strict is set."""
     for line in text.splitlines():
         match = FIGURE.match(line)
         if not match:
@@ -110,10 +155,19 @@ def figures(text):
         try:
             value = float(match.group(2))
         except ValueError:
+            if strict:
+                raise ValueError(f"not a number in {line.strip()!r}") from None
             continue
-        if math.isfinite(value):
-            result[match.group(1)] = value
-    return result
+        if not math.isfinite(value):
+            if strict:
+                raise ValueError(f"not finite: {line.strip()!r}")
+            continue
+        yield match.group(1), value
+
+
+def figures(text):
+    """Lines 'name = number' of a log, as a dict; other lines are ignored."""
+    return dict(figure_lines(text))
 
 
 def failures(text):

@@ -6,22 +6,10 @@
 
 module tb_nwr_regs;
 
-  reg        rst_n  = 1'b1;
-  reg        sclk   = 1'b0;
-  reg        csn    = 1'b1;
-  reg        mosi   = 1'b0;
-  reg        photon = 1'b0;
-  wire       miso;
-  wire       count;
-  wire [5:0] bias;
-  wire [6:0] quench;
-  wire [1:0] miller;
-  wire [2:0] holdoff;
+  reg  photon = 1'b0;
+  wire count;
 
-  nwr_regs dut (
-    .rst_n(rst_n), .sclk(sclk), .csn(csn), .mosi(mosi), .miso(miso), .count(count),
-    .bias(bias), .quench(quench), .miller(miller), .holdoff(holdoff)
-  );
+  `include "regs_ports.svh"
 
   nwr_model readout (
     .photon(photon), .bias(bias), .quench(quench), .miller(miller), .holdoff(holdoff),

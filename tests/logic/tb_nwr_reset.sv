@@ -6,21 +6,9 @@
 
 module tb_nwr_reset;
 
-  reg        rst_n = 1'b1;
-  reg        sclk  = 1'b0;
-  reg        csn   = 1'b1;
-  reg        mosi  = 1'b0;
-  reg        count = 1'b0;
-  wire       miso;
-  wire [5:0] bias;
-  wire [6:0] quench;
-  wire [1:0] miller;
-  wire [2:0] holdoff;
+  reg count = 1'b0;
 
-  nwr_regs dut (
-    .rst_n(rst_n), .sclk(sclk), .csn(csn), .mosi(mosi), .miso(miso), .count(count),
-    .bias(bias), .quench(quench), .miller(miller), .holdoff(holdoff)
-  );
+  `include "regs_ports.svh"
 
   wire [18:0] outputs = {miso, bias, quench, miller, holdoff};
   reg  [18:0] unknown = 19'd0;
