@@ -23,7 +23,7 @@ MAPNAMES := bias quench holdoff
 MAPSTAMP := build/maps/params.done
 
 .PHONY: all netlists layout counting model rtl-test flow maps map-bias map-quench map-holdoff \
-        maps-step-check test pytest signoff review headroom plots clean
+        maps-step-check test pytest signoff review headroom offset-200 power-leaves plots clean
 
 all: counting
 
@@ -93,6 +93,29 @@ signoff: netlists layout
 # drain margins above saturation at ss in a 20 MHz train, on the schematic
 headroom: netlists
 	signoff sim signoff/crossings.toml headroom --corner ss_1v08_m40c --schematic
+
+# comparator offset over 200 samples at ss; the record is committed
+offset-200: netlists layout
+	@mkdir -p results/offset
+	signoff sim signoff/readout.toml offset --corner ss_1v08_m40c --samples 200 \
+	  --out build/offset200 > build/offset200.log
+	@{ echo "# written by make offset-200: signoff sim of the offset bench, 200 samples,"; \
+	   echo "# ss_1v08_m40c, extracted comparator"; \
+	   grep -E '^offset ' build/offset200.log; } > results/offset/offset_200_ss.txt
+	@grep -q 'offset_mv=.*sigma' results/offset/offset_200_ss.txt || \
+	  (echo "no offset sigma in the run"; exit 1)
+	@grep -o 'offset_mv=[^)]*)' results/offset/offset_200_ss.txt
+
+# power of each leaf at tt with 10 MHz counts; the record is committed
+power-leaves: netlists layout
+	@mkdir -p results/power
+	signoff sim signoff/readout.toml power_leaves --corner $(TYPICAL) \
+	  --out build/power_leaves > build/power_leaves.log
+	@{ echo "# written by make power-leaves: signoff sim of the power_leaves bench,"; \
+	   echo "# $(TYPICAL), 10 MHz counts, every leaf extracted"; \
+	   grep -E '^power_leaves ' build/power_leaves.log; } > results/power/power_leaves_tt.txt
+	@grep -q ' uw=' results/power/power_leaves_tt.txt || (echo "no power figure in the run"; exit 1)
+	@cat results/power/power_leaves_tt.txt
 
 # design-review benches at every corner, with the codes of their rows
 review: netlists layout

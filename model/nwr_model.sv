@@ -47,6 +47,8 @@ module nwr_model (
   real release_ns         = 1.24;
   real damper_ns          = 5.84;
   real damper_ms          = 2.72;
+  real release_fc_per_ms  = 0.0;     // charge put on the node per mS of switch opened
+  real release_tau_ns     = 1.0;     // lag of that charge behind the opening
   real switch_edge_ns     = 0.013;
   real steer_off_ns       = 0.30;
   real return_start_ns    = 1.43;
@@ -142,6 +144,8 @@ module nwr_model (
     else if (name == "release_ns")         release_ns = value;
     else if (name == "damper_ns")          damper_ns = value;
     else if (name == "damper_ms")          damper_ms = value;
+    else if (name == "release_fc_per_ms")  release_fc_per_ms = value;
+    else if (name == "release_tau_ns")     release_tau_ns = value;
     else if (name == "switch_edge_ns")     switch_edge_ns = value;
     else if (name == "steer_off_ns")       steer_off_ns = value;
     else if (name == "return_start_ns")    return_start_ns = value;
@@ -222,6 +226,7 @@ module nwr_model (
     require(rq_bit0_ohm > 0.0 && rq_bit1_ohm > 0.0 && rq_bit2_ohm > 0.0 && rq_bit3_ohm > 0.0
             && rq_bit4_ohm > 0.0 && rq_bit5_ohm > 0.0 && rq_bit6_ohm > 0.0, "rq_bit*_ohm > 0");
     require(switch_edge_ns > 0.0 && damper_ns > release_ns, "switch_edge_ns > 0, damper_ns > release_ns");
+    require(release_tau_ns > 0.0, "release_tau_ns > 0");
     require(return_end_ns > return_start_ns, "return_end_ns > return_start_ns");
     require(amp_gain > 0.0 && amp_pole_mhz > 0.0 && amp_pole2_mhz > 0.0, "amp_gain and poles > 0");
     require(highpass_khz > 0.0 && servo_ugf_khz >= 0.0, "highpass_khz > 0, servo_ugf_khz >= 0");
@@ -296,6 +301,9 @@ module nwr_model (
   real tau;
   real share;
   real switch_target;
+  real opened;
+  real injected;
+  real pending = 0.0;
   real lowpass;
   real coupled;
   real cascode;
@@ -434,10 +442,19 @@ module nwr_model (
     else
       switch_target = 0.0;
     tau = switch_edge_ns * 1e-9;
+    opened = switch_siemens;
     switch_siemens = (switch_siemens + dt / tau * switch_target) / (1.0 + dt / tau);
 
-    // node: C dV/dt = Idac - Iwire - V (1/Rload + Gq)
-    node = (node + dt / capacitance * (dac_current - wire_current))
+    // The channel of an opening switch leaves partly through the node, in
+    // proportion to the conductance given up, and drains out with the
+    // driver's edge rather than at once, since a step would ring the tank.
+    opened = (!q && opened > switch_siemens) ? opened - switch_siemens : 0.0;
+    pending = pending + release_fc_per_ms * 1e-12 * opened;
+    injected = pending / (release_tau_ns * 1e-9);
+    pending = pending - injected * dt;
+
+    // node: C dV/dt = Idac - Iwire + Irelease - V (1/Rload + Gq)
+    node = (node + dt / capacitance * (dac_current - wire_current + injected))
            / (1.0 + dt / capacitance * (load_siemens + switch_siemens));
 
     // amplifier: high-pass coupling, gain, cascode and output poles,

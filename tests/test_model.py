@@ -141,6 +141,7 @@ def test_decision_figures_of_a_known_record():
         "release": 1.229e-9,
         "damper": 5.78e-9,
         "damper_conductance": 3e-3,
+        "release_edge": 0.4e-9 / math.log(9),
         "steer_off": 0.25e-9,
         "return_start": 1.5e-9,
         "return_end": 4.0e-9,
@@ -159,6 +160,26 @@ def test_decision_figures_refuse_a_missing_column_or_an_unready_start():
         model_measure.decision_figures(decision_table(rdy=0.0), 0.28, 0.29, 0.01, 4e-9)
     with pytest.raises(ValueError):
         model_measure.decision_figures(decision_table(), 0.05, 0.29, 0.01, 4e-9)
+
+
+def release_table(pulse_ua, start_ns):
+    time = [index * 0.05e-9 for index in range(601)]
+    q = [1.2 if 5e-9 <= moment < 10e-9 else 0.0 for moment in time]
+    node = [1e-6 + (pulse_ua * 1e-6 if start_ns * 1e-9 <= moment < (start_ns + 1) * 1e-9 else 0.0)
+            for moment in time]
+    return {"time": time, "q": q, "node": node, "vdd": [1.2] * len(time)}
+
+
+def test_release_charge_of_a_known_pulse():
+    # 2 uA into the held node for 1 ns after q falls: 2 fC of electrons
+    charge = model_measure.release_charge(release_table(2.0, 10.5), 5e-9, 4e-9)
+    assert charge == pytest.approx(-2e-15, rel=0.03)
+    # a pulse before q falls is the closing, not the release
+    assert model_measure.release_charge(release_table(2.0, 6.0), 5e-9, 4e-9) == pytest.approx(0, abs=1e-17)
+    with pytest.raises(ValueError):
+        model_measure.release_charge(release_table(2.0, 10.5), 25e-9, 4e-9)
+    with pytest.raises(ValueError):
+        model_measure.release_charge({"time": [0, 1], "q": [0, 0]}, 5e-9, 4e-9)
 
 
 def test_quench_resistance_adds_the_selected_bits():
@@ -253,6 +274,14 @@ def test_blocks_follow_the_top_level_wiring():
         model_decks.render("@BLOCKS xamp:det=probe@\n", "h", "n", "/r", {}, blocks)
     with pytest.raises(ValueError):
         model_decks.top_blocks("xamp a b nwr_amp\n")
+    assert model_decks.top_header(top) == ".subckt nwr_top vdd vss snspd"
+    wrapped = ".subckt nwr_top vdd vss\n+ snspd count\nxamp vdd vss snspd nwr_amp\n.ends\n"
+    assert model_decks.top_header(wrapped) == ".subckt nwr_top vdd vss snspd count"
+    assert model_decks.render("@TOP@\n", "h", "n", "/r", {}, blocks, "X") == "X\n"
+    with pytest.raises(ValueError):
+        model_decks.render("@TOP@\n", "h", "n", "/r", {}, blocks)
+    with pytest.raises(ValueError):
+        model_decks.top_header("xamp a b nwr_amp\n")
 
 
 def test_parameter_file_refuses_bad_entries():

@@ -73,6 +73,23 @@ def nanowire_parameters(snspd_text):
     return result
 
 
+def top_header(top_text):
+    """The .subckt line of nwr_top, continuation lines joined."""
+    header = None
+    for line in top_text.splitlines():
+        if header is not None:
+            if line.startswith("+"):
+                header += " " + line[1:].strip()
+                continue
+            break
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == "nwr_top":
+            header = line.strip()
+    if header is None:
+        raise ValueError("no .subckt nwr_top")
+    return " ".join(header.split())
+
+
 def top_blocks(top_text):
     """Leaf instances of nwr_top, as {name: [node, ..., subcircuit]}."""
     lines = []
@@ -103,10 +120,11 @@ def top_blocks(top_text):
 # Decks
 # ---------------------------------------------------------------------------
 
-def render(template, header, netlist, root, loads, blocks=None):
-    """Fill a deck template: @HEADER@, @NETLIST@, @ROOT@, @LOADS net ...@ and
-    @BLOCKS name[:net=other,...] ...@, the last as nwr_top wires its leaves
-    with vss on ground and the listed nets of one instance renamed."""
+def render(template, header, netlist, root, loads, blocks=None, top=None):
+    """Fill a deck template: @HEADER@, @NETLIST@, @ROOT@, @LOADS net ...@,
+    @BLOCKS name[:net=other,...] ...@, as nwr_top wires its leaves with vss
+    on ground and the listed nets of one instance renamed, and @TOP@, the
+    .subckt line of nwr_top."""
     def routing(match):
         lines = []
         for net in match.group(1).split():
@@ -136,6 +154,10 @@ def render(template, header, netlist, root, loads, blocks=None):
     text = text.replace("@ROOT@", root)
     text = re.sub(r"@LOADS ([^@\n]*)@", routing, text)
     text = re.sub(r"@BLOCKS ([^@\n]*)@", instances, text)
+    if "@TOP@" in text:
+        if top is None:
+            raise ValueError("no .subckt line of nwr_top for @TOP@")
+        text = text.replace("@TOP@", top)
     if "@" in text:
         raise ValueError("a placeholder is left in the deck")
     return text

@@ -178,6 +178,11 @@ def decision_figures(table, trip_fall, trip_rise, node_volts, idle_until):
     plateau = pulses.window(time, switch, released + 0.25e-9, opened - 0.25e-9)
     damper = sum(plateau) / len(plateau)
 
+    # edge of the release, from the closed switch down to the damper
+    release_high, _ = crossing(time, switch, damper + 0.9 * (on - damper), falling=True, after=q_fall)
+    release_low, _ = crossing(time, switch, damper + 0.1 * (on - damper), falling=True,
+                              after=release_high)
+
     # code current into the wire: steered away behind q, back on a ramp
     code_current = pulses.value_at(time, wire, idle_until)
     if code_current <= 0:
@@ -202,11 +207,44 @@ def decision_figures(table, trip_fall, trip_rise, node_volts, idle_until):
         "release": released - q_fall,
         "damper": opened - q_fall,
         "damper_conductance": damper,
+        "release_edge": (release_low - release_high) / math.log(9.0),
         "steer_off": steered - q_rise,
         "return_start": return_low - steer_fall - 0.125 * ramp,
         "return_end": return_high - steer_fall + 0.125 * ramp,
         "code_current": code_current,
     }
+
+
+def release_charge(table, window, idle_until):
+    """Charge the quench switch puts on the node as it opens, in coulombs.
+
+    The table comes from the decision bench with the node held at 0 V, so the
+    node current carries no conduction through the switch. The current is
+    integrated from q's fall over the window, less its idle value; a negative
+    charge pulls the node down.
+    """
+    time = column(table, "time")
+    q = column(table, "q")
+    node = column(table, "node")
+    vdd = column(table, "vdd")[0]
+    if vdd <= 0 or window <= 0:
+        raise ValueError("the supply and the window must be positive")
+    q_rise = _edge(time, q, vdd, True)
+    q_fall = _edge(time, q, vdd, False, q_rise)
+    if q_fall + window > time[-1]:
+        raise ValueError("the run ends inside the release window")
+    idle = pulses.value_at(time, node, idle_until)
+    charge = 0.0
+    for index in range(1, len(time)):
+        start = max(time[index - 1], q_fall)
+        end = min(time[index], q_fall + window)
+        if end <= start:
+            continue
+        middle = 0.5 * (start + end)
+        share = (middle - time[index - 1]) / (time[index] - time[index - 1])
+        current = node[index - 1] + share * (node[index] - node[index - 1]) - idle
+        charge += current * (end - start)
+    return -charge
 
 
 # ---------------------------------------------------------------------------
