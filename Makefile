@@ -136,7 +136,7 @@ plots: counting layout flow
 	done
 	$(PYTHON) python/plot_jitter.py doc/img/jitter_corners.png \
 	  $(foreach corner,$(CORNERS),$(corner)=$(JITDIR)/$(corner)/spec/jitter/$(corner))
-	klayout -zz -r layout/plot_core.py -rd out=doc/img/core_layout.png \
+	klayout -zz -r layout/plot_core.py -rd out=doc/img/leaves_layout.png \
 	  -rd lyp=$(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp -rd gds="$(LAYOUTS)"
 	cp build/flow/nwr_regs_layout.png doc/img/nwr_regs_layout.png
 

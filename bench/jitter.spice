@@ -35,6 +35,14 @@ cdet2  det2    0     5f
 .nodeset v(xbias2.tcap)={vdd} v(xbias2.tb)=0 v(xbias2.treset)=0
 vin2   vin2    0     0.3 ac 1
 
+* With every leaf extracted, gmin and source stepping missed the operating
+* points of the noise analyses at tt and ff, and the transient fallback
+* then outran the time limit. A 10 Gohm shunt from every node to ground
+* lets gmin stepping converge; it moves the reference current and the
+* slow timer's current by less than 0.1%, and its noise is far below the
+* circuit's.
+.option rshunt=1e10
+
 .control
 set num_threads=1
 

@@ -174,6 +174,16 @@ last photon of a 20 MHz train (headroom bench, schematic). The offset sigma
 at ss is 4.99 mV on the schematic and 5.15 mV on the extracted cell, against
 4.16 mV with the cascode and 6 mV allowed.
 
+2.5 Offset sigma within its own uncertainty
+-------------------------------------------
+Over 200 samples at ss, 1.08 V and -40 C the offset sigma read 5.13 mV,
+and over the 40 samples of the sign-off run 5.27 mV, against 6 mV; the
+estimate from 40 samples is itself uncertain by about 11%. The NMOS mirror
+(0.5u/1u, 0.5 um2) carried most of it. The mirror is now 1u/2u, with the
+same W/L and so the same bias point and headroom: 3.40 mV over 40 samples
+(offset bench, schematic) and 3.41 mV over 200 samples (make offset-200,
+extracted comparator), for 0.06 ns more decision delay.
+
 3 Quench switch and DAC
 =======================
 
@@ -225,6 +235,22 @@ The DAC reference at 1 uA with its cascode line and feed put the power at
 (two stacks of four units, which keep the matching) and the vthr ladder at
 1 uA through twice the resistance, which gives 58.85 uW at tt (power
 bench, schematic).
+
+3.7 Code bits leaking into the cascode line
+-------------------------------------------
+With vdd at 1.08 V and vdd_bias at 1.32 V at ff and 85 C the 15 uA code
+read 0.025 uA (dac bench, schematic). Each bit's cascode switch is a PMOS
+on vdd_bias whose gate took the code bit at the vdd level, so an off
+switch still saw 0.24 V of VSG and leaked into vbpcd, a 0.3u/12u diode's
+line. vbpcd rose until the NMOS pass devices lost their drive and every
+cascode turned off. Each bit now has a cross-coupled level shifter on
+vdd_bias (an inverter on vdd for the complement, 1u NMOS pull-downs, 0.3u/0.5u
+PMOS loads) that drives both cascode switches at the vdd_bias level. The
+15 uA code reads 15.13 uA, 15.06 uA and 14.96 uA at ff and sf (85 C, vdd
+1.08 V, vdd_bias 1.32 V) and ss (-40 C, vdd 1.32 V, vdd_bias 1.08 V), and
+moves by less than 0.1% as vdd_bias sweeps its range at ff with vdd at
+1.08 V (dac bench, schematic, no mismatch). The shifters draw no static
+current.
 
 4 Bias and start-up
 ===================
@@ -328,6 +354,18 @@ and moves the gate pole from 320 kHz to 640 kHz. With the extracted core
 the local Q is 0.74 to 0.87 and the outer phase margin 91 deg to 134 deg
 over the three corners and four Miller codes (loop bench).
 
+5.11 Power within its own margin
+--------------------------------
+The power row read 59.3 uW against 60 uW. The amplifier's 25 uA was the
+largest share. Its current was cut in steps, with the jitter estimate
+watched at each one (jitter bench, schematic): at 21 uA and 18 uA the
+jitter did not rise (13.1 ps to 14.2 ps against 13.5 ps to 14.3 ps),
+because the noise at vamp falls with the gain as fast as the slope does.
+The load is now 15 bias units (15 uA). With every leaf drawn the drawn
+timers' wiring added 2.6 uA of switching current, so the macro reads
+51.9 uW at tt with every leaf extracted (power bench, 10 MHz counts), and
+the jitter 14.05 ps at ss (jitter bench, extracted).
+
 6 Timing
 ========
 
@@ -377,6 +415,38 @@ supply (about 12% from 1.08 V to 1.32 V) and temperature (about 5%). In the
 first whole run at W 4.1 um one threshold sample at ss (sample 26) started
 its ramps from a 10 us transient fallback with the baseline 226 mV off
 (section 7.6).
+
+6.4 Hold-off at the skewed corners
+----------------------------------
+With the NMOS gate capacitor the hold-off at code 2 read 17.18 ns at sf,
+1.08 V, 85 C and 22.53 ns at fs, 1.32 V, -40 C (timing bench, schematic),
+inside 17 ns to 23 ns by less than 1%. The supply accounts for about 2.6 ns
+of the spread, through the swing to half supply, and the process skew for
+most of the rest: at sf the trip point of the first inverter rises toward
+the supply (0.47 of vdd against 0.43 at fs), and the NMOS capacitor, with
+its 2% thicker oxide and higher threshold at sf, loses charge as well, so
+both shorten the time at the same corner. A PMOS gate capacitor (gate on
+vss, source, drain and its own n-well on x) has its oxide and threshold
+skewed the other way, so at sf its larger capacitance offsets the higher
+trip point. At the same size the spread fell from 5.35 ns to 3.72 ns.
+
+The capacitor was then sized on the extracted latch and timer, which read
+shorter than the schematic: when q rises the start switch shares x's charge
+with hm, whose wiring across the bias units is 12 fF, and a first drawing
+had x's riser beside q's, which kicked x up by 2.7 fF at every start. The
+riser order was changed (x now 0.86 fF to q) and the capacitor is
+W 4.3 um in two fingers: 18.47 ns to 21.33 ns over tt, ss, ff, sf 1.08 V
+85 C, fs 1.32 V -40 C and the three supply pairings, 20.02 ns at tt
+(signoff/core.toml, timing bench, extracted latch and timer).
+
+6.5 Timer windows lengthened by their wiring
+--------------------------------------------
+On the first extraction the steering window read 4.44 ns at tt and
+5.14 ns at ss, and the blanking 9.46 ns and 10.24 ns, against 3 ns to 5 ns
+and 6 ns to 10 ns. The timer nodes y and z carried 14.8 fF and 13.5 fF of
+wiring beside their 74 fF cap_cmim. The capacitors are now 6.5 um and
+6.3 um: steering 3.70 ns to 4.69 ns and blanking 7.15 ns to 8.83 ns over
+the eight corners above (timing bench, extracted).
 
 7 Benches and flow
 ==================
@@ -467,6 +537,28 @@ A warm hotspot above iheal now grows as h (1 - h) / tset, so a state near
 above icrit still sets as (1 - h) / tset. The held state near iheal is
 unchanged to within 30 nA of wire current.
 
+7.10 Planted faults that no longer reached the netlist
+-----------------------------------------------------
+Once the latch and the timer were drawn, the readout rows simulated their
+extracted netlists, and a planted slip in their schematics alone changed
+nothing that a row saw. The two circuit faults now change the schematic
+and the layout script alike, as a designer copying a slip into the drawing
+would, and build both.
+
+7.11 Latch set with no photon in the timing bench
+-------------------------------------------------
+At ff, 1.32 V, 85 C the timing bench on the extracted latch read a set
+delay of -7.2 ns: the operating point had landed on the latch's unstable
+state and q rose 2.8 ns into the run with det low. The bench now starts
+each latch idle with .ic, as the photon benches do.
+
+7.12 Jitter bench past its time limit on the extracted macro
+------------------------------------------------------------
+With every leaf extracted the noise analyses at tt and ff did not finish
+in 30 minutes while other runs shared the machine. Their operating points
+missed in gmin and source stepping and fell back to the 150 us transient
+operating point in 10 ns steps at tight tolerances. See section 10.1.
+
 8 Layout
 ========
 
@@ -483,6 +575,30 @@ pulse on the gate side.
 The extracted comparator decides 0.08 ns later than its schematic (0.84 ns
 against 0.77 ns at tt, offset bench), mostly from the wiring on o and n1.
 
+
+8.3 Set path slowed by the latch's channel
+------------------------------------------
+The first latch drawing gave each of its 15 nets a Metal3 track of its
+own, so its Metal2 risers ran up to 9 um beside each other. qi, qb and qn
+carried 16 fF, 13 fF and 11 fF, and det to q took 0.60 ns at tt and 0.99 ns
+at ss, against 0.33 ns and 0.51 ns on the schematic. Nets whose spans do
+not meet now share six tracks: 0.48 ns and 0.77 ns (timing bench,
+extracted latch), and the cell fell from 317 um2 to 221 um2.
+
+8.4 Switching current of the drawn timers
+-----------------------------------------
+The timer cell's 188 fF of wiring is charged at every count, which raised
+its current at 10 MHz from 5.1 uA to 7.7 uA. q's inverse moved next to the
+blanking timer, which alone uses it, and the pins sit at the ends of their
+tracks rather than at the cell's edges.
+
+8.5 Quench resistance at code 127
+---------------------------------
+The drawn switch reads 38.3 ohm at code 127 at tt but 54.5 ohm at sf,
+1.08 V, 85 C, where the slow NMOS has the least drive (quench bench,
+extracted). The wiring of snspd adds about 3.2 ohm (3.9 ohm with the worst
+sheet resistance) to the farthest bit, from its widths and lengths, which
+the capacitance-only extraction does not carry.
 
 9 Register block and model
 ==========================

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
-# plot_core.py   PNG of the drawn core cells side by side
+# plot_core.py   PNG of the drawn leaves side by side
 # ---------------------------------------------------------------------------
-# make plots runs it with the kit's layer properties and the three GDS
+# make plots runs it with the kit's layer properties and the leaves' GDS
 
 import klayout.db as db
 import klayout.lay as lay
