@@ -11,8 +11,11 @@ startup: supply ramp, a photon during the hold, then the first armed photon
 
 * When rdy snaps high the time step stalled at ss after a slow ramp and at
 * ff after a fast one with the default tolerances; these still resolve
-* 20 nA to 0.05%, and 1 Tohm from every node to vss draws under 2 pA.
-.option abstol=1e-11 vntol=1e-5 chgtol=1e-15 rshunt=1e12
+* 20 nA to 0.05%. With every leaf extracted the step stalled again at ff
+* after a 1 us ramp, at rdy's edge, with 1 Tohm from every node to vss;
+* 10 Gohm carries it and draws under 0.14 nA from a node, about 0.2% of
+* the power-on timer's charging current, as in the jitter bench.
+.option abstol=1e-11 vntol=1e-5 chgtol=1e-15 rshunt=1e10
 
 * A gmin of 1e-15 S, against the default 1e-12 S, carried the ff run with
 * Miller code 0 and a 100 us ramp through the rdy edge, where the time step
