@@ -129,7 +129,7 @@ review: netlists layout
 plots: counting layout flow
 	$(PYTHON) python/plot_blocks.py doc/img/blocks.png
 	$(PYTHON) python/plot_photons.py $(SIMDIR)/photons.dat doc/img/counting_tt.png \
-	  --title "counting, $(TYPICAL), extracted core"
+	  --title "counting, $(TYPICAL), every leaf extracted"
 	@for corner in $(CORNERS); do \
 	  signoff sim signoff/readout.toml jitter --corner $$corner --out $(JITDIR)/$$corner \
 	    > /dev/null || exit 1; \

@@ -31,11 +31,9 @@ port and counts the count pulses.
 
 .. image:: img/blocks.png
 
-The amplifier, servo and comparator are drawn, and their extracted
-netlists (capacitance only) stand in every characteristic of section 5.
-The other analog leaves are simulated from their schematics, with the
-kit's junction areas, and the routing between cells carries estimated wire
-loads. The datasheet covers 1.08 V to 1.32 V and -40 C to 85 C, which
+Every analog leaf is drawn, and the extracted netlists (capacitance only)
+stand in every characteristic of section 5. The routing between the
+leaves is not drawn yet and carries estimated wire loads. The datasheet covers 1.08 V to 1.32 V and -40 C to 85 C, which
 stands in for the cold stage until cryogenic model cards exist.
 
 2 Ports
@@ -60,10 +58,14 @@ miller1..miller0  input      servo Miller capacitor code                     1
 holdoff2..0       input      hold-off code, about 60 ns/(code+1)             2 (20 ns)
 ================  =========  ==============================================  ==========
 
-vdd_bias may sit anywhere in its range whatever vdd is. The 15 uA code
-reads 14.98 uA with vdd at 1.08 V and vdd_bias at 1.32 V, and 15.13 uA with
-vdd at 1.32 V and vdd_bias at 1.08 V (dac bench, schematic, no mismatch),
-against 14.96 uA and 15.15 uA with equal supplies. Codes above 43 exceed
+vdd_bias may sit anywhere in its range whatever vdd is, because each code
+bit reaches its cascode switch shifted to the vdd_bias level. The 15 uA
+code reads 15.13 uA at ff and 15.06 uA at sf with vdd at 1.08 V, vdd_bias
+at 1.32 V and 85 C, and 14.96 uA at ss with vdd at 1.32 V, vdd_bias at
+1.08 V and -40 C (dac bench, schematic, no mismatch). Over 40 mismatch
+samples at those three pairings and at the five other corners of
+signoff/core.toml the drawn DAC stays within 14.39 uA to 15.60 uA at
+3 sigma (extracted). Codes above 43 exceed
 the nanowire's 22 uA critical current. The bias current of the wire is the
 DAC's code current. Only the wire's own current is left out of the power
 figure, so the DAC's reference branch on vdd_bias is counted.
@@ -118,7 +120,7 @@ the comparator sets the latch. q closes the quench switch and raises
 steer, so the wire carries no bias and its hotspot heals within a
 nanosecond. steer falls after about 4 ns and the DAC current returns over
 more than 2 ns while the switch is still closed. The plot below shows the
-first photon of the counting bench at tt with the extracted core.
+first photon of the counting bench at tt with every leaf extracted.
 
 .. image:: img/counting_tt.png
 
@@ -133,17 +135,19 @@ in the following table.
 ================================  ========  ========  ========  ==========================
 Interval                          tt        ss        ff        Run
 ================================  ========  ========  ========  ==========================
-photon to count                   1.98 ns   1.93 ns   2.18 ns   counting, extracted core
-steering window from q            4.0 ns    4.6 ns    3.6 ns    timing, schematic
-hold-off, code 2                  19.9 ns   19.3 ns   21.1 ns   timing, schematic
-hold-off, code 3                  13.9 ns   13.6 ns   14.7 ns   timing, schematic
-blanking after release            8.1 ns    9.2 ns    7.5 ns    timing, schematic
+photon to count                   2.62 ns   2.55 ns   2.96 ns   counting, extracted
+steering window from q            4.03 ns   4.69 ns   3.70 ns   timing, extracted
+hold-off, code 2                  20.02 ns  20.51 ns  20.51 ns  timing, extracted
+blanking after release            8.09 ns   8.83 ns   7.71 ns   timing, extracted
 ================================  ========  ========  ========  ==========================
 
-The hold-off timer runs on an NMOS gate capacitor, which follows the MOS
-corner and not the 10% corner of cap_cmim. At the five corner crossings of
-signoff/crossings.toml the hold-off at code 2 lies between 18.1 ns and
-21.1 ns (timing bench, schematic). The dead time stays well under the
+The hold-off timer runs on a PMOS gate capacitor in its own n-well, which
+follows the MOS corner and not the 10% corner of cap_cmim, and whose oxide
+and threshold move against the trip point of the timer's inverter at the
+skewed corners. Over tt, ss, ff, sf at 1.08 V and 85 C, fs at 1.32 V and
+-40 C and the three supply pairings of signoff/core.toml the hold-off at
+code 2 lies between 18.47 ns and 21.33 ns (timing bench, extracted latch
+and timer). The dead time stays well under the
 40 ns of the re-arm case and the 50 ns of the 20 MHz train at every corner. A photon that arrives during the
 hold-off, after the steering window, is absorbed by a wire that carries its
 bias under the closed switch, and the shunt alone cannot heal it. In the
@@ -165,11 +169,11 @@ counted, and rdy stays low for good while iref is open.
 =================
 
 The rows of the specification and the project's own rows are listed in
-the following table, from one signoff run of signoff/readout.toml in a
-clean clone. The source column names the netlist: E for the extracted core
-with the other leaves on the schematic, S for the schematic alone, M for
-the real-number model, R for the register block. A range covers the codes
-or mismatch samples of the row.
+the following table, from one signoff run of signoff/readout.toml at this
+revision. The source column names the netlist: E for every analog leaf
+extracted (capacitance only, estimated loads on the routing between
+leaves), M for the real-number model, R for the register block. A range
+covers the codes or mismatch samples of the row.
 
 ====================================  ==============  ==============  ==============  ==============  ===
 Row                                   Limit           tt              ss              ff              Src
@@ -177,26 +181,28 @@ Row                                   Limit           tt              ss        
 counting, 10 photons at 20 MHz        10              10              10              10              E
 counting_no_latch                     0               0               0               0               E
 rearm_count                           2               2               2               2               E
-rearm_pulse                           >= 0.8          1.002           1.004           1.000           E
-quench_resistance (ohm)               <= 500          152             169             161             S
-offset_sigma (mV), 40 samples         <= 6                            5.27                            E
-threshold_noise, 40 samples           >= 10                           27.9-39.9                       E
-threshold_pulse, 40 samples           <= 0.7                          0.231-0.301                     E
-jitter (ps), estimate from .noise     <= 20           14.0            14.9            14.7            E
-bias_accuracy (uA), 3 sigma of 40     14.1 to 15.9    14.34-15.65     (all corners)                   S
-bias_supply_offset (uA), 3 sigma      14.1 to 15.9    14.46-15.57     (all corners)                   S
-stability (deg), Miller 0 to 3        >= 55           101-111         121-134         91-100          E
-power (uW), 10 MHz counts             <= 60           59.3                                            E
+rearm_pulse                           >= 0.8          0.996           1.002           1.001           E
+quench_resistance (ohm)               <= 500          152             169             161             E
+offset_sigma (mV), 40 samples         <= 6                            3.23                            E
+threshold_noise, 40 samples           >= 10                           40.4-49.9                       E
+threshold_pulse, 40 samples           <= 0.7                          0.222-0.261                     E
+jitter (ps), estimate from .noise     <= 20           13.62           13.62           15.88           E
+bias_accuracy (uA), 3 sigma of 40     14.1 to 15.9    14.51-15.50     14.39-15.55     14.72-15.60     E
+bias_supply_offset (uA), 3 sigma      14.1 to 15.9    14.50-15.51                                     E
+stability (deg), Miller 0 to 3        >= 55           100-111         120-133         90-100          E
+power (uW), 10 MHz counts             <= 60           51.90                                           E
 startup_spurious / startup_detect     0 / 1           0 / 1           0 / 1           0 / 1           E
-model_agreement (%)                   <= 10           0.74            1.42            2.82            M
+model_agreement (%)                   <= 10           0.53            2.74            0.90            M
 logic_bench, logic_reset              0 / 0           0 / 0                                           R
 flow_slack_slow, flow_slack_fast      >= 0 ns         0.314 / 0.101                                   R
 flow_routing                          0               0                                               R
 stretch_33mhz (stretch)               10              10              10              10              E
 stretch_afterpulse (stretch)          0               0               0               0               E
-review_codes_peak_wire (uA)           <= 22           10.0-17.9       (all corners)                   E
-review_local_q                        <= 1            0.74-0.82       0.82-0.86       0.73-0.87       E
-review_amp_pole (MHz)                 >= 20           145             105             214             E
+power_margin (uW)                     <= 54           51.90                                           E
+jitter_margin (ps)                    <= 17           13.62           13.62           15.88           E
+review_codes_peak_wire (uA)           <= 22           10.1-16.0       10.1-15.8       10.2-16.9       E
+review_local_q                        <= 1            0.78-0.88       0.82-0.87       0.75-0.94       E
+review_amp_pole (MHz)                 >= 20           141             101             207             E
 ====================================  ==============  ==============  ==============  ==============  ===
 
 5.1 Noise and jitter
@@ -204,23 +210,27 @@ review_amp_pole (MHz)                 >= 20           145             105       
 
 The jitter is an estimate: the rms noise from .noise (1 kHz to 10 GHz,
 quench open) over the slope of one photon's pulse where vamp crosses vthr.
-Its terms are listed in the following table (jitter bench, extracted core).
+Its terms are listed in the following table (jitter bench, every leaf
+extracted).
 
 ======================================  ==========  ==========  ==========
 Term                                    tt          ss          ff
 ======================================  ==========  ==========  ==========
-noise at vamp, wire idle (mV)           1.59        1.90        1.30
-noise at vamp, hotspot resistive (mV)   2.51        3.61        1.73
-comparator input noise (mV)             0.34        0.31        0.36
+noise at vamp, wire idle (mV)           1.33        1.57        1.11
+noise at vamp, hotspot resistive (mV)   1.88        2.68        1.34
+comparator input noise (mV)             0.33        0.29        0.35
 noise of vthr (mV)                      0.20        0.20        0.20
-slope at the crossing (V/ns)            0.181       0.243       0.121
-estimate (ps)                           14.0        14.9        14.7
+slope at the crossing (V/ns)            0.141       0.198       0.088
+estimate (ps)                           13.62       13.62       15.88
 ======================================  ==========  ==========  ==========
 
 The larger of the two noises at vamp is kept and the other terms add in
-rss. The largest contributions at tt and ss are the 10 kohm hotspot and
-the 20 kohm load resistor. At ff the slope is 0.121 V/ns, so a noise of
-2.4 mV would already give 20 ps, and ff is the corner to watch.
+rss. With the amplifier at 15 uA both the noise at vamp and the slope
+are lower than at 25 uA. At ff the slope is 0.088 V/ns, so a noise of
+1.76 mV would already give 20 ps, and ff is the corner to watch. At sf,
+1.32 V, -40 C with vdd_bias at 1.32 V the bench gave 13.46 ps without its 10 Gohm node shunt (one run outside
+CI, every leaf extracted); with the shunt that corner did not finish
+(signoff/pending).
 
 .. image:: img/jitter_corners.png
 
@@ -230,19 +240,21 @@ the 20 kohm load resistor. At ff the slope is 0.121 V/ns, so a noise of
 The model bench simulates the blocks at each corner, writes the model's
 parameters and compares the model's photon-to-count delay with one photon
 through the transistors. Its main figures are listed in the following
-table (model bench, extracted core).
+table (model bench, every leaf extracted).
 
 ================================  ==========  ==========  ==========
 Figure                            tt          ss          ff
 ================================  ==========  ==========  ==========
-delay, transistors (ns)           1.977       1.929       2.180
-delay, model (ns)                 1.962       1.956       2.118
+delay, transistors (ns)           2.624       2.554       2.963
+delay, model (ns)                 2.638       2.624       2.936
 quench resistance, code 32 (ohm)  152         169         161
-amplifier gain                    12.8        22.3        7.2
-amplifier pole (MHz)              145         106         205
+amplifier gain                    8.9         15.9        5.0
+amplifier pole (MHz)              150         107         208
 threshold (mV)                    70.2        76.6        64.2
-comparator delay, 0.2 V/ns (ns)   0.85        0.84        0.85
-hold-off, code 2 (ns)             20.2        21.5        19.1
+comparator delay, 0.2 V/ns (ns)   0.93        0.91        0.92
+hold-off, code 2 (ns)             19.1        18.8        20.0
+release charge, bits (fC/mS)      -0.82       -0.68       -0.92
+release charge, damper (fC)       -2.72       -2.00       -2.37
 model counts, 20 MHz train        10          10          10
 ================================  ==========  ==========  ==========
 
@@ -269,85 +281,131 @@ in results/maps/spot_checks.csv, and every disagreement is listed there.
 
 .. image:: img/map_holdoff.png
 
-At 20 MHz counting is full from bias code 5 at tt and ss and from code 6
-at ff, and the wire is held near the 2 uA heal current at code 4 (4 and 5
-at ff), in the model and in the spot checks alike. At 33 MHz counting is
-full from code 8, 7 and 11. No code up to 43 latches the wire. The quench
-code does not limit counting at 20 MHz or 33 MHz at any corner. Hold-off
-code 0 (about 60 ns) is longer than the 50 ns period, so photons arrive
-during the hold and are lost or, in the model, counted late, and counting
-is full from code 1 at 20 MHz, code 2 at 33 MHz and code 4 at 50 MHz. No
-map point has an afterpulse.
+At 20 MHz counting is full from bias code 6 at tt, 5 at ss and 8 at ff,
+and the wire is held near the 2 uA heal current just below (codes 4 and 5
+at tt, 4 at ss, 4 to 6 at ff), in the model and in the spot checks alike.
+No code up to 43 latches the wire. At 20 MHz the quench code never limits
+counting. With hold-off code 2 (about 20 ns) the dead time after a photon,
+about 2.6 ns to the count, the hold-off and about 8 ns of blanking, is
+close to the 30 ns period of 33 MHz, so at 33 MHz counting is full only
+from bias code 26 at tt, 24 at ss and 43 at ff, and from quench code 3
+upward it loses up to one photon in five (at tt 26.7 MHz of 33.3 MHz at
+code 127, 9 of 10 in the transistors' spot check). At 33 MHz hold-off
+code 3 (about 15 ns) is the setting: the hold-off map counts in full from
+code 3 at 33 MHz, and from code 1 at 20 MHz. At 50 MHz counting is short
+of full at every hold-off code but code 7 at tt. Hold-off code 0 (about
+60 ns) is longer than the 50 ns period, so photons arrive during the hold
+and are lost or, in the model, counted late. No map point has an
+afterpulse.
 
-The drawn core (amplifier, servo, comparator, left to right) and the
-routed register block are shown below.
+The shortfall at 33 MHz comes from the dead time, not from the model's
+release charge: trains of 24 photons at tt with the maps' parameters
+count 21 at quench code 127 with the release charge set to zero and 20
+with it, and 18, 23 and 24 against 17, 23 and 24 at bias codes 10, 20
+and 30 (model runs outside make maps). The spot
+checks of these maps (model against transistors on one train of ten
+photons) agree at 14 of 17 points; the three that disagree are all at
+hold-off code 0, where the model counts 8 photons against 5 (tt) and 7
+(ss and ff) in the transistors.
 
-.. image:: img/core_layout.png
+The routed register block is shown below.
 
 .. image:: img/nwr_regs_layout.png
 
 7 Blocks
 ========
 
-The leaves and their static currents at tt (schematic) are listed in the
-following table.
+The leaves and their share of the power at tt with 10 MHz counts are
+listed in the following table (power_leaves bench, every leaf extracted,
+make power-leaves). The DAC's row on vdd_bias counts its reference branch
+and the steered code current, less the wire's own current.
 
-=========  ==============================================================  ========
-Leaf       Contents                                                        Current
-=========  ==============================================================  ========
-nwr_bias   reference diode, bias and cascode lines, vset ladder, vset_amp  4.5 uA
-           branch, power-on timer, the DAC's reference feed
-nwr_dac    six binary-weighted cascoded PMOS bits and their reference on   code +
-           vdd_bias, steering pairs with a slow return edge                0.75 uA
-nwr_input  20 kohm load, seven-bit quench switch, staged release with a    0
-           damper bit
-nwr_amp    Cc, Rhi, M1 with cascodes, 33 kohm output resistor (drawn)      24.7 uA
-nwr_servo  PMOS-pair OTA, Miller bank with nulling resistor (drawn)        0.03 uA
-nwr_comp   PMOS pair, output node with mirror and hysteresis, inverters    6.2 uA
-           (drawn)
-nwr_latch  NOR SR latch, reset-dominant, q and count buffers               0
-nwr_delay  starved timers, the hold-off on an NMOS gate capacitor, the      0
-           steering window and blanking on cap_cmim
-nwr_regs   serial registers and Gray photon counter (standard cells)
-=========  ==============================================================  ========
+=============  ==============================================================  ========
+Leaf           Contents                                                        Power
+=============  ==============================================================  ========
+nwr_bias       reference diode, bias and cascode lines, vset ladder, vset_amp  5.45 uW
+               branch, power-on timer, the DAC's reference feed
+nwr_dac (vdd)  code level shifters, steering drivers and local lines           4.48 uW
+nwr_dac        six binary-weighted cascoded PMOS bits and their reference on   2.27 uW
+(vdd_bias)     vdd_bias, steering pairs with a slow return edge
+nwr_input      20 kohm load, seven-bit quench switch, staged release with a    2.52 uW
+               damper bit
+nwr_amp        Cc, Rhi, M1 with cascodes at 15 uA, 33 kohm output resistor     18.02 uW
+nwr_servo      PMOS-pair OTA, Miller bank with nulling resistor                0.03 uW
+nwr_comp       PMOS pair, output node with mirror and hysteresis, inverters    8.19 uW
+nwr_latch      NOR SR latch, reset-dominant, q and count buffers               2.84 uW
+nwr_delay      starved timers: the hold-off on a PMOS gate capacitor, the      8.08 uW
+               steering window and blanking on cap_cmim
+total                                                                          51.87 uW
+nwr_regs       serial registers and Gray photon counter (standard cells)
+=============  ==============================================================  ========
 
-The drawn cells are listed in the following table, from signoff/core.toml.
+The drawn leaves are listed in the following table, from signoff/core.toml.
 
 =========  ============  ======================================================
 Cell       Area (um2)    Matching
 =========  ============  ======================================================
+nwr_bias   10208         vset and vset_amp ladders of equal rppd strips side by
+                         side with end dummies; the reference and its unit
+                         copies in one row; the cap_cmim over the devices
+nwr_dac    4604          11 x 11 array of unit pairs, every bit and the reference
+                         point-symmetric about the centre, a ring of dummies
+nwr_input  2028          every quench bit built from one 0.15/0.22 um finger;
+                         snspd a 1.6 um Metal1 strap, 3.2 ohm to the farthest bit
 nwr_amp    1785          Rhi and the 33 kohm load as equal rhigh segments; the
                          gate, Cc and Rhi inside a vss ring under a Metal3 shield
 nwr_servo  6994          pair and mirror common-centroid with dummies; four equal
                          Miller units in a 2x2 array
 nwr_comp   494           input pair ABBA with dummies in its own n-well on the
                          tail; mirror side by side with dummies
+nwr_latch  221           one NMOS and one PMOS row over a shared track channel
+nwr_delay  1516          the hold-off units as fingers of one unit side by side;
+                         timer nodes below the middle of the channel, away from
+                         q, steer, blank and rst; timer capacitors over the NMOS
+                         row under their vss plates
 =========  ============  ======================================================
+
+.. image:: img/leaves_layout.png
 
 8 Verification status and open items
 ====================================
 
-Every row above ran at every corner that it names, with the core
-extracted, and every photon bench started from the idle macro. DRC and LVS
-pass for the three drawn cells. The shortest bench of every block ran at
-five corner crossings on the schematic (signoff/crossings.toml). Counting,
-re-arm, the ramped start-up and the hold-off window pass at every crossing. In a 20 MHz train at ss every current
-source and cascode of the amplifier, servo, comparator and DAC is at least
-68 mV above saturation (headroom bench, schematic). Four planted faults
-are caught: the latch's set gated by blank (re-arm row), a hold-off
-starving source at half width (the model bench's hold-off row), the
-comparator's input labels exchanged in the layout (LVS), and long serial
-frames accepted (logic bench).
+Every row above ran at every corner that it names, with every analog leaf
+extracted, and every photon bench started from the idle macro. DRC and
+LVS pass for the eight drawn leaves, each of which has a row of its own
+in signoff/core.toml at eight corners and supply pairings (the extracted
+leaf alone). signoff/crossings.toml runs the shortest benches at eleven
+corner crossings, skewed corners and supply pairings: the hold-off window
+at all eleven, counting at two crossings and at ff, 85 C with vdd 1.08 V
+and vdd_bias 1.32 V, and the DAC's 15 uA code at the three pairings of
+section 2, and all pass. In a 20 MHz train at ss every current source and
+cascode of the amplifier, servo, comparator and DAC is above saturation
+(headroom bench, schematic). Four planted faults are
+caught: the latch's set gated by blank (re-arm row), a hold-off starving
+source at half width (the model bench's hold-off row), the comparator's
+input labels exchanged in the layout (LVS), and long serial frames
+accepted (logic bench).
+
+The margins of the project's own rows are listed in the following table.
+
+======================================  ==============  ==============================
+Figure                                  Target          Value (run)
+======================================  ==============  ==============================
+power at tt, 10 MHz counts              <= 54 uW        51.90 uW (power bench)
+jitter at tt, ss, ff                    <= 17 ps        15.88 ps at ff (jitter bench)
+offset sigma, 200 samples at ss         <= 4.8 mV       3.41 mV (make offset-200)
+hold-off, code 2, skewed corners        17.5 to 22.5    18.47 to 21.33 ns (timing)
+                                        ns
+======================================  ==============  ==============================
 
 The open items are listed in signoff/pending and in the following table.
 
 ======================================  ====================================================
 Item                                    State
 ======================================  ====================================================
-model against the spot checks           2 of 16 disagree, at hold-off code 0
+model against the spot checks           3 of 17 disagree, all at hold-off code 0 (20 MHz)
 ======================================  ====================================================
 
-The power row has 0.72 uW of margin at tt. The slope at the threshold
-crossing is below the 0.2 V/ns of the plan at tt and ff, and the noise at
-vamp with the hotspot resistive exceeds the plan's 3 mV at ss, while the
-jitter row is met at every corner.
+The slope at the threshold crossing is below the 0.2 V/ns of the plan at
+every corner (0.088 V/ns at ff), while the jitter row is met at every
+corner with 1.1 ps of margin on the 17 ps target at ff.

@@ -138,6 +138,17 @@ noise analyses start idle, and the ff estimate is 14.7 ps (noise 1.73 mV
 with the hotspot resistive, slope 0.121 V/ns, extracted core, whole run of
 the readout configuration).
 
+1.10 Start-up stalled at rdy's edge with every leaf extracted
+-------------------------------------------------------------
+With the bias leaf, the latch and the timer extracted, the start-up bench
+at ff, 1.32 V, 85 C (1 us ramp, Miller code 1) stopped with "timestep too
+small" at 78.6 us, as rdy began to rise, on node vdd. The same run with
+the default gmin still stopped there; with 10 Gohm instead of 1 Tohm from
+every node to vss it finished in 253 s, and with trtol 1 in 266 s, both
+with no spurious count and one count of the armed photon. The bench now
+uses the 10 Gohm shunt, which the jitter bench already uses, and keeps
+the truncation-error control at its default.
+
 2 Comparator
 ============
 
@@ -545,6 +556,13 @@ nothing that a row saw. The two circuit faults now change the schematic
 and the layout script alike, as a designer copying a slip into the drawing
 would, and build both.
 
+The latch fault's first layout patch relabelled the set stack's gate only.
+blank's Metal3 track then ran on to the set stack and met qb's on the same
+lane, the latch script refused to draw it, and the fault's build failed in
+CI, which is no catch. The patch now also gives blank a lane of its own
+below the others; its copy passes DRC and LVS against the patched
+schematic (signoff/core.toml, drc and lvs, in a patched clone).
+
 7.11 Latch set with no photon in the timing bench
 -------------------------------------------------
 At ff, 1.32 V, 85 C the timing bench on the extracted latch read a set
@@ -557,7 +575,26 @@ each latch idle with .ic, as the photon benches do.
 With every leaf extracted the noise analyses at tt and ff did not finish
 in 30 minutes while other runs shared the machine. Their operating points
 missed in gmin and source stepping and fell back to the 150 us transient
-operating point in 10 ns steps at tight tolerances. See section 10.1.
+operating point in 10 ns steps at tight tolerances. A 10 Gohm shunt from
+every node to ground lets gmin stepping converge there; the jitter bench
+then took 3 to 11 minutes at tt, ss and ff in the readout run.
+
+The design review's case R17 is sf, 1.32 V, -40 C with vdd_bias at
+1.32 V. There the bench without the shunt gives 13.46 ps (noise at vamp
+2.29 mV with the hotspot resistive, slope 0.172 V/ns, every leaf
+extracted, one run outside CI). With the shunt the first noise analysis
+starts idle, but the operating point of the second, with the hotspot's
+stand-in switched in, misses gmin and source stepping again and its
+transient fallback did not finish in 30 minutes. Three variants were run
+at sf: a 1 Gohm shunt finished in 212 s but moved the slope from
+0.172 V/ns to 0.251 V/ns, so it loads the circuit and was rejected; the
+10 Gohm shunt with gmin at 1e-10 S finished tt and ff in 3 to 4 minutes
+and still did not finish sf in 30 minutes; a reset of the circuit between
+the analyses, without the shunt, finished sf in 1412 s with the same
+slope. A run of the bench with the shunt and a 240-minute limit was
+stopped after 153 minutes, still in the transient fallback of the second
+operating point. The bench keeps the 10 Gohm shunt, since it carries the
+three corners of the rows, and the start at sf stays on the pending list.
 
 8 Layout
 ========
@@ -645,6 +682,33 @@ At hold-off code 0 a photon that arrives during the hold-off is held near
 iheal through the closed switch, in the model and the transistors alike.
 At the release the switch's charge pulls the transistors' node down by
 about 1.3 mV within 0.15 ns, the wire current falls below iheal and the
-hotspot heals uncounted. The model has no charge injection at the
-release, so it counts that photon after blanking. This is left as it is
-and is listed with the spot checks.
+hotspot heals uncounted. The model then had no charge injection at the
+release, so it counted that photon after blanking (section 9.6).
+
+9.6 Release charge in the model
+-------------------------------
+A first release charge was measured with the node held at 0 V by the
+decision bench, as the current out of the node after q falls. With the
+node held, the switch's channel charge leaves through the held source
+rather than through the wire, and the model with that charge latched the
+wire at ss for quench codes of 95 and above, where the transistors count
+every photon with no latch (rows review_codes_counts and
+review_codes_no_latch at codes 96 and 127, ss). The charge is now read where it acts: as the wire's shortfall below
+its code current in the transistors' photon run at the same corner,
+from count's fall until halfway to the damper's opening for the selected
+bits (about -0.8 fC per mS opened) and from there over 15 ns for the
+damper bit (-2.0 fC to -2.7 fC). The model puts each share on the node with
+the edge of its own switch (0.2 ns to 0.9 ns for the selected bits,
+1.4 ns to 2.4 ns for the damper), and the switch itself opens on those
+edges rather than on the closing edge. With every leaf extracted the model's
+delay agrees with the transistors' to 0.53%, 2.74% and 0.90% (tt, ss,
+ff, readout run), and it counts the 20 MHz train in full with no latch
+at the three corners.
+
+The rate maps were made again with it (make maps). At hold-off code 0
+the model still counts 8 of 10 photons against 5 (tt) and 7 (ss and ff)
+in the transistors, and at tt it gives the same count on a train of 24
+photons with the release charge set to zero (18 of 24), so the release
+charge is not what heals the held photon in the
+transistors there. The three disagreements stay on the pending list; the
+14 other spot checks agree.

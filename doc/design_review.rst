@@ -9,11 +9,12 @@ Design review
 The architecture was reviewed before any circuit was drawn, by reading the
 specification, the plan and the locked rows and by working concrete cases
 through hand models. A second reading of the plan and the specification
-added two cases, and a review of the first whole circuit added five more.
-Each finding below is kept with its failing case, its severity, the fix and
-the test or run that covers it, and with its result at this revision. Rows
-of signoff/readout.toml run with the amplifier, servo and comparator from
-their extracted layouts and the other leaves from their schematics.
+added two cases, a review of the first whole circuit added five more, and
+a review of the signed-off macro three more. Each finding below is kept
+with its failing case, its severity, the fix and the test or run that
+covers it, and with its result at this revision. Rows of
+signoff/readout.toml run with every analog leaf from its extracted layout
+(capacitance only) and estimated loads on the routing between the leaves.
 
 1 Findings
 ==========
@@ -54,9 +55,10 @@ The findings of the first review are listed in the following table.
      - Servo branches of 100 kohm and 200 kohm at vamp cut the slope at ff
        and push the jitter over 20 ps.
      - medium
-     - Every servo branch at vamp is at least 1 Mohm; M1 runs near 25 uA.
+     - Every servo branch at vamp is at least 1 Mohm; M1 runs near 15 uA
+       (section 6, R18).
      - jitter bench at every corner, printing noise_mv and slope_v_per_ns
-     - met at tt and ss: 14.0 ps and 14.9 ps; the ff estimate is not valid (row jitter_idle_op open); slope 0.121 V/ns to 0.243 V/ns, below the 0.2 V/ns budget at tt and ff
+     - met: 13.62 ps, 13.62 ps and 15.88 ps at tt, ss and ff (every leaf extracted); slope 0.088 V/ns to 0.198 V/ns, below the 0.2 V/ns budget at every corner
    * - R4
      - With both cascodes the output resistance is 1 Mohm or more and the
        Miller branch closes a local loop around M1 with a Q of 19, so vamp
@@ -196,8 +198,8 @@ following table.
      - row bias_supply_offset (vdd_bias 0.1 V below and above vdd, 40
        samples, every corner); dac bench once at the pairings 1.08 V/1.32 V
        and 1.32 V/1.08 V
-     - met: see the datasheet; 14.98 uA and 15.13 uA at the two pairings
-       (schematic, no mismatch)
+     - met: see the datasheet and R16 below, which found the pairing with
+       vdd_bias above vdd out of reach at ff and sf, 85 C
    * - R12
      - The jitter bench takes the noise with the wire superconducting and
        leaves out the comparator's and vthr's noise.
@@ -207,7 +209,7 @@ following table.
        at its trip point and vthr's noise add in rss.
      - row jitter (every term printed, with the largest device
        contributions); row jitter_idle_op
-     - met at tt and ss; open at ff, where the noise analyses do not start idle
+     - met at tt, ss and ff: every noise analysis starts from the idle macro (jitter_idle_op 1)
    * - R13
      - The threshold bench draws the threshold and the trip point from a
        second nwr_bias and nwr_comp and leaves out the servo's offset.
@@ -245,8 +247,8 @@ following table.
 5 Changes to the plan after the reviews
 =======================================
 
-Three changes to the plan were made while the corners, the layout and the
-model were closed. They have not had a separate reading of their own. Each
+Six changes to the plan were made while the corners, the layout, the
+model and the margins were closed. They have not had a separate reading of their own. Each
 is listed in the following table with the run that covers it.
 
 .. list-table::
@@ -265,8 +267,80 @@ is listed in the following table with the run that covers it.
        a port of its own (vbpd), not from vbn.
      - R11, and the headroom of the feed at ss (design notes, section 3.5).
      - rows bias_accuracy and bias_supply_offset: met: 14.3 to 15.7 uA and 14.5 to 15.6 uA (3 sigma of 40)
-   * - The hold-off timer's capacitor is the gate of an NMOS (W 4.1 um,
-       L 2 um), not cap_cmim.
+   * - The hold-off timer's capacitor is a MOS gate, not cap_cmim: first an
+       NMOS (W 4.1 um, L 2 um), now a PMOS in its own n-well (W 4.3 um in
+       two fingers, L 2 um).
      - The cap_cmim corner and the supply put the hold-off outside 17 ns to
-       23 ns at two corner crossings (design notes, section 6.3).
-     - row crossing_holdoff (signoff/crossings.toml): met: 18.1 to 21.1 ns at the locked corners and the five crossings (timing bench, schematic)
+       23 ns at two corner crossings (design notes, section 6.3); the NMOS
+       gate left 0.06 ns at sf, 1.08 V, 85 C (section 6.4).
+     - rows crossing_holdoff (signoff/crossings.toml) and core_holdoff
+       (signoff/core.toml): met: 18.47 ns to 21.33 ns over tt, ss, ff, the two skewed corners and the three pairings (timing bench, extracted timer and latch)
+   * - The DAC's code bits reach their cascode switches through level
+       shifters on vdd_bias.
+     - R16 (design notes, section 3.7).
+     - row pairing_dac: met: 15.13 uA, 15.06 uA and 14.96 uA (schematic, no mismatch); 14.39 uA to 15.60 uA at 3 sigma on the extracted DAC (core_dac_code15)
+   * - The amplifier runs at 15 uA instead of 25 uA, and the comparator's
+       mirror is 1 um by 2 um.
+     - R18: power and offset within their own uncertainty (design notes,
+       sections 2.5 and 5.11).
+     - rows power_margin and jitter_margin, make offset-200: met: 51.90 uW; 15.88 ps at ff, the largest; offset sigma 3.41 mV over 200 samples at ss
+
+6 Review of the signed-off macro
+================================
+
+The findings of the review of the signed-off macro, before the last five
+leaves were drawn, are listed in the following table. Results are from the
+runs of this revision named in each row, with every leaf extracted unless
+the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - R16
+     - The DAC's bit switches were driven at the vdd level but sit on
+       vdd_bias. With vdd_bias well above vdd each PMOS switch leaked into
+       the cascode line, and the 15 uA code fell to 0.025 uA at ff, 85 C,
+       vdd 1.08 V, vdd_bias 1.32 V.
+     - high
+     - Each code bit is shifted to the vdd_bias level by a cross-coupled
+       level shifter before its cascode switches (design notes, section
+       3.7).
+     - row pairing_dac at ff and sf (85 C, vdd 1.08 V, vdd_bias 1.32 V)
+       and ss (-40 C, vdd 1.32 V, vdd_bias 1.08 V); pairing_counting,
+       pairing_no_latch and pairing_ready at the first of them
+       (signoff/crossings.toml); row core_dac_code15 (signoff/core.toml,
+       40 samples at eight corners and pairings, extracted DAC)
+     - met: pairing_dac 15.13 uA (ff), 15.06 uA (sf) and 14.96 uA (ss) on the schematic with no mismatch; pairing_counting 10, pairing_no_latch 0, pairing_ready 1; core_dac_code15 14.39 uA to 15.60 uA at 3 sigma over the eight corners and pairings
+   * - R17
+     - The jitter bench could not start at sf, 1.32 V, -40 C, vdd_bias
+       1.32 V ("timestep too small" in the transient operating point).
+     - medium
+     - The operating point of the noise analyses is helped by a 10 Gohm
+       shunt from every node (design notes, section 7.12).
+     - jitter bench at sf, 1.32 V, -40 C, vdd_bias 1.32 V, run once
+       outside CI
+     - open: 13.46 ps at that corner from the bench without the shunt
+       (every leaf extracted, one run outside CI); the bench with the
+       shunt did not finish there in 153 minutes (signoff/pending,
+       jitter_sf_start)
+   * - R18
+     - Three rows were met by less than their own uncertainty: power
+       59.3 uW against 60 uW, offset sigma 5.13 mV over 200 samples
+       against 6 mV, hold-off 17.06 ns at sf, 1.08 V, 85 C against 17 ns.
+     - medium
+     - The amplifier runs at 15 uA (M3 w 30 um in 15 fingers); the
+       comparator's mirror is 1 um by 2 um; the hold-off timer's capacitor
+       is a PMOS gate in its own n-well, whose corner moves with the
+       timer's trip point (design notes, sections 2.5, 5.11 and 6.4).
+     - rows power_margin (at most 54 uW at tt) and jitter_margin (at most
+       17 ps at tt, ss and ff) in signoff/readout.toml; make offset-200
+       (results/offset); row core_holdoff (signoff/core.toml, eight corners
+       and pairings, extracted timer and latch)
+     - met: power 51.90 uW at tt; jitter 13.62 ps, 13.62 ps and 15.88 ps; offset sigma 3.41 mV over 200 samples at ss; hold-off 18.47 ns to 21.33 ns over eight corners and pairings, 18.47 ns at sf, 1.08 V, 85 C and 21.33 ns at fs, 1.32 V, -40 C

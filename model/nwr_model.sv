@@ -47,8 +47,10 @@ module nwr_model (
   real release_ns         = 1.24;
   real damper_ns          = 5.84;
   real damper_ms          = 2.72;
-  real release_fc_per_ms  = 0.0;     // charge put on the node per mS of switch opened
-  real release_tau_ns     = 1.0;     // lag of that charge behind the opening
+  real release_fc_per_ms  = 0.0;     // charge put on the node per mS of selected bits opened
+  real release_tau_ns     = 0.4;     // its edge
+  real damper_fc          = 0.0;     // charge put on the node as the damper opens
+  real damper_tau_ns      = 1.0;     // its edge
   real switch_edge_ns     = 0.013;
   real steer_off_ns       = 0.30;
   real return_start_ns    = 1.43;
@@ -146,6 +148,8 @@ module nwr_model (
     else if (name == "damper_ms")          damper_ms = value;
     else if (name == "release_fc_per_ms")  release_fc_per_ms = value;
     else if (name == "release_tau_ns")     release_tau_ns = value;
+    else if (name == "damper_fc")          damper_fc = value;
+    else if (name == "damper_tau_ns")      damper_tau_ns = value;
     else if (name == "switch_edge_ns")     switch_edge_ns = value;
     else if (name == "steer_off_ns")       steer_off_ns = value;
     else if (name == "return_start_ns")    return_start_ns = value;
@@ -226,7 +230,7 @@ module nwr_model (
     require(rq_bit0_ohm > 0.0 && rq_bit1_ohm > 0.0 && rq_bit2_ohm > 0.0 && rq_bit3_ohm > 0.0
             && rq_bit4_ohm > 0.0 && rq_bit5_ohm > 0.0 && rq_bit6_ohm > 0.0, "rq_bit*_ohm > 0");
     require(switch_edge_ns > 0.0 && damper_ns > release_ns, "switch_edge_ns > 0, damper_ns > release_ns");
-    require(release_tau_ns > 0.0, "release_tau_ns > 0");
+    require(release_tau_ns > 0.0 && damper_tau_ns > 0.0, "release_tau_ns > 0, damper_tau_ns > 0");
     require(return_end_ns > return_start_ns, "return_end_ns > return_start_ns");
     require(amp_gain > 0.0 && amp_pole_mhz > 0.0 && amp_pole2_mhz > 0.0, "amp_gain and poles > 0");
     require(highpass_khz > 0.0 && servo_ugf_khz >= 0.0, "highpass_khz > 0, servo_ugf_khz >= 0");
@@ -304,6 +308,8 @@ module nwr_model (
   real opened;
   real injected;
   real pending = 0.0;
+  real damper_pending = 0.0;
+  reg  damper_started = 1'b0;
   real lowpass;
   real coupled;
   real cascode;
@@ -441,17 +447,33 @@ module nwr_model (
       switch_target = damper_ms * 1e-3;
     else
       switch_target = 0.0;
-    tau = switch_edge_ns * 1e-9;
+    // closing on the fast edge, opening on the release's and the damper's
+    // slower edges
+    if (switch_target >= switch_siemens)
+      tau = switch_edge_ns * 1e-9;
+    else if (q_fall_at >= 0.0 && now < q_fall_at + damper_ns)
+      tau = release_tau_ns * 1e-9;
+    else
+      tau = damper_tau_ns * 1e-9;
     opened = switch_siemens;
     switch_siemens = (switch_siemens + dt / tau * switch_target) / (1.0 + dt / tau);
 
-    // The channel of an opening switch leaves partly through the node, in
-    // proportion to the conductance given up, and drains out with the
-    // driver's edge rather than at once, since a step would ring the tank.
+    // The channel of an opening switch leaves partly through the node: the
+    // selected bits' in proportion to their conductance, the damper bit's
+    // as one charge. Each drains out with its driver's edge rather than at
+    // once, since a step would ring the tank.
     opened = (!q && opened > switch_siemens) ? opened - switch_siemens : 0.0;
-    pending = pending + release_fc_per_ms * 1e-12 * opened;
-    injected = pending / (release_tau_ns * 1e-9);
-    pending = pending - injected * dt;
+    if (opened > 0.0 && now < q_fall_at + damper_ns)
+      pending = pending + release_fc_per_ms * 1e-12 * opened;
+    if (!damper_started && q_fall_at >= 0.0 && !q && now >= q_fall_at + damper_ns) begin
+      damper_pending = damper_fc * 1e-15;
+      damper_started = 1'b1;
+    end
+    if (q)
+      damper_started = 1'b0;
+    injected = pending / (release_tau_ns * 1e-9) + damper_pending / (damper_tau_ns * 1e-9);
+    pending = pending - pending / (release_tau_ns * 1e-9) * dt;
+    damper_pending = damper_pending - damper_pending / (damper_tau_ns * 1e-9) * dt;
 
     // node: C dV/dt = Idac - Iwire + Irelease - V (1/Rload + Gq)
     node = (node + dt / capacitance * (dac_current - wire_current + injected))

@@ -24,8 +24,9 @@ WORKERS = 3
 NODE_VOLTS = 0.01
 IDLE_UNTIL = 4e-9
 
-# the release charge is taken over the staged opening and the damper
-RELEASE_WINDOW = 10e-9
+# release charge: the selected bits' share until halfway to the damper's
+# opening, the damper's share from there over this window
+RELEASE_WINDOW = 15e-9
 
 # The amplifier is fitted where the pulse has its energy, above the servo's
 # local loop (a few MHz) and below the cascode pole.
@@ -115,11 +116,18 @@ def block_parameters(logs, folders, vdd):
     runs = [model_measure.decision_figures(
         read_table(os.path.join(folders["decide"], f"decide_{index}.dat")),
         trip_fall, trip_rise, NODE_VOLTS, IDLE_UNTIL) for index in (1, 2, 3)]
-    release = model_measure.release_charge(
-        read_table(os.path.join(folders["decide"], "decide_4.dat")), RELEASE_WINDOW, IDLE_UNTIL)
     fixed, integral = model_measure.comparator_law([run["slope"] for run in runs],
                                                    [run["comp_delay"] for run in runs])
     typical = runs[1]
+
+    # the release's charge, from the wire's dip in the transistors' photon
+    # run, per mS of selected bits opened and for the damper bit as a whole
+    split = 0.5 * (typical["release"] + typical["damper"])
+    selected, damper = model_measure.release_charges(
+        read_table(os.path.join(folders["photon"], "photons.dat")), split, RELEASE_WINDOW)
+    opened = typical["switch_on"] - typical["damper_conductance"]
+    if opened <= 0:
+        raise BenchError("decide: the damper conducts as much as the closed switch")
 
     vthr = trip["trip_vthr_mv"]
     parameters = {
@@ -135,8 +143,10 @@ def block_parameters(logs, folders, vdd):
         "release_ns": typical["release"] * 1e9,
         "damper_ns": typical["damper"] * 1e9,
         "damper_ms": typical["damper_conductance"] * 1e3,
-        "release_fc_per_ms": release * 1e15 / (typical["switch_on"] * 1e3),
+        "release_fc_per_ms": -selected * 1e15 / (opened * 1e3),
         "release_tau_ns": typical["release_edge"] * 1e9,
+        "damper_fc": -damper * 1e15,
+        "damper_tau_ns": typical["damper_edge"] * 1e9,
         "switch_edge_ns": typical["switch_edge"] * 1e9,
         "steer_off_ns": typical["steer_off"] * 1e9,
         "return_start_ns": typical["return_start"] * 1e9,
@@ -176,7 +186,6 @@ def block_parameters(logs, folders, vdd):
         "comp_fit_error_ps": max(abs(model_measure.comparator_delay(fixed, integral, run["slope"])
                                      - run["comp_delay"]) for run in runs) * 1e12,
         "switch_on_ms": typical["switch_on"] * 1e3,
-        "release_fc": release * 1e15,
         "steer_code_current_ua": typical["code_current"] * 1e6,
     }
     return parameters, extra

@@ -142,6 +142,7 @@ def test_decision_figures_of_a_known_record():
         "damper": 5.78e-9,
         "damper_conductance": 3e-3,
         "release_edge": 0.4e-9 / math.log(9),
+        "damper_edge": 0.4e-9 / math.log(9),
         "steer_off": 0.25e-9,
         "return_start": 1.5e-9,
         "return_end": 4.0e-9,
@@ -162,24 +163,30 @@ def test_decision_figures_refuse_a_missing_column_or_an_unready_start():
         model_measure.decision_figures(decision_table(), 0.05, 0.29, 0.01, 4e-9)
 
 
-def release_table(pulse_ua, start_ns):
-    time = [index * 0.05e-9 for index in range(601)]
-    q = [1.2 if 5e-9 <= moment < 10e-9 else 0.0 for moment in time]
-    node = [1e-6 + (pulse_ua * 1e-6 if start_ns * 1e-9 <= moment < (start_ns + 1) * 1e-9 else 0.0)
-            for moment in time]
-    return {"time": time, "q": q, "node": node, "vdd": [1.2] * len(time)}
+def release_table(dips):
+    """A photon record whose wire dips by (depth_ua, start_ns) for 1 ns each."""
+    time = [index * 0.05e-9 for index in range(801)]
+    count = [1.2 if 5e-9 <= moment < 10e-9 else 0.0 for moment in time]
+    wire = [10e-6 - sum(depth * 1e-6 for depth, start in dips
+                        if start * 1e-9 <= moment < (start + 1) * 1e-9) for moment in time]
+    return {"time": time, "count": count, "wire": wire, "nominal": [10e-6] * len(time),
+            "vdd": [1.2] * len(time)}
 
 
-def test_release_charge_of_a_known_pulse():
-    # 2 uA into the held node for 1 ns after q falls: 2 fC of electrons
-    charge = model_measure.release_charge(release_table(2.0, 10.5), 5e-9, 4e-9)
-    assert charge == pytest.approx(-2e-15, rel=0.03)
-    # a pulse before q falls is the closing, not the release
-    assert model_measure.release_charge(release_table(2.0, 6.0), 5e-9, 4e-9) == pytest.approx(0, abs=1e-17)
+def test_release_charges_of_known_dips():
+    # 4 uA for 1 ns at the release and 2 uA for 1 ns at the damper
+    selected, damper = model_measure.release_charges(release_table([(4, 12), (2, 16)]), 4e-9, 15e-9)
+    assert selected == pytest.approx(4e-15, rel=0.03)
+    assert damper == pytest.approx(2e-15, rel=0.03)
+    # a dip while count is high belongs to neither
+    selected, damper = model_measure.release_charges(release_table([(4, 6)]), 4e-9, 15e-9)
+    assert selected == pytest.approx(0, abs=1e-18) and damper == pytest.approx(0, abs=1e-18)
     with pytest.raises(ValueError):
-        model_measure.release_charge(release_table(2.0, 10.5), 25e-9, 4e-9)
+        model_measure.release_charges(release_table([(4, 12)]), 4e-9, 40e-9)
     with pytest.raises(ValueError):
-        model_measure.release_charge({"time": [0, 1], "q": [0, 0]}, 5e-9, 4e-9)
+        model_measure.release_charges(release_table([(4, 12)]), 20e-9, 15e-9)
+    with pytest.raises(ValueError):
+        model_measure.release_charges({"time": [0, 1], "count": [0, 0]}, 4e-9, 15e-9)
 
 
 def test_quench_resistance_adds_the_selected_bits():

@@ -67,8 +67,7 @@ set wr_vecnames
 option numdgt=7
 save v(vamp) v(det) v(q) v(count) v(steer) v(blank) v(rdy) v(vdd) i(vnode) i(vwire)
 
-* ramps of 0.1 V/ns and 0.2 V/ns at hold-off code 2, 0.4 V/ns at code 3,
-* then the release charge with the node at 0 V
+* ramps of 0.1 V/ns and 0.2 V/ns at hold-off code 2, 0.4 V/ns at code 3
 tran 5p 50n 0 20p
 let vamp = v(vamp)
 let det = v(det)
@@ -110,23 +109,5 @@ let vdd = v(vdd)
 let node = -i(vnode)
 let wire = i(vwire)
 wrdata decide_3.dat vamp det q count steer blank rdy vdd node wire
-
-* node held at 0 V, code 2 at 0.2 V/ns: the node current at the release is
-* the switch's own charge, with no current through its conductance
-alter vnode dc = 0
-alter vrate dc = 0.2e9
-alter vselect dc = 0
-tran 5p 50n 0 20p
-let vamp = v(vamp)
-let det = v(det)
-let q = v(q)
-let count = v(count)
-let steer = v(steer)
-let blank = v(blank)
-let rdy = v(rdy)
-let vdd = v(vdd)
-let node = -i(vnode)
-let wire = i(vwire)
-wrdata decide_4.dat vamp det q count steer blank rdy vdd node wire
 .endc
 .end

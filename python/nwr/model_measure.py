@@ -182,6 +182,8 @@ def decision_figures(table, trip_fall, trip_rise, node_volts, idle_until):
     release_high, _ = crossing(time, switch, damper + 0.9 * (on - damper), falling=True, after=q_fall)
     release_low, _ = crossing(time, switch, damper + 0.1 * (on - damper), falling=True,
                               after=release_high)
+    damper_high, _ = crossing(time, switch, 0.9 * damper, falling=True, after=released + 0.25e-9)
+    damper_low, _ = crossing(time, switch, 0.1 * damper, falling=True, after=damper_high)
 
     # code current into the wire: steered away behind q, back on a ramp
     code_current = pulses.value_at(time, wire, idle_until)
@@ -208,6 +210,7 @@ def decision_figures(table, trip_fall, trip_rise, node_volts, idle_until):
         "damper": opened - q_fall,
         "damper_conductance": damper,
         "release_edge": (release_low - release_high) / math.log(9.0),
+        "damper_edge": (damper_low - damper_high) / math.log(9.0),
         "steer_off": steered - q_rise,
         "return_start": return_low - steer_fall - 0.125 * ramp,
         "return_end": return_high - steer_fall + 0.125 * ramp,
@@ -215,36 +218,38 @@ def decision_figures(table, trip_fall, trip_rise, node_volts, idle_until):
     }
 
 
-def release_charge(table, window, idle_until):
-    """Charge the quench switch puts on the node as it opens, in coulombs.
+def release_charges(table, split, window):
+    """Charge that the release draws out of the wire, in coulombs, from a
+    record of one photon through the transistors.
 
-    The table comes from the decision bench with the node held at 0 V, so the
-    node current carries no conduction through the switch. The current is
-    integrated from q's fall over the window, less its idle value; a negative
-    charge pulls the node down.
+    The wire's shortfall below its code current is integrated from count's
+    fall for split seconds (the selected bits opening) and from there to the
+    end of the window (the damper opening). Both are positive where the wire
+    carries less than its code current.
     """
     time = column(table, "time")
-    q = column(table, "q")
-    node = column(table, "node")
+    count = column(table, "count")
+    wire = column(table, "wire")
+    nominal = column(table, "nominal")
     vdd = column(table, "vdd")[0]
-    if vdd <= 0 or window <= 0:
-        raise ValueError("the supply and the window must be positive")
-    q_rise = _edge(time, q, vdd, True)
-    q_fall = _edge(time, q, vdd, False, q_rise)
-    if q_fall + window > time[-1]:
-        raise ValueError("the run ends inside the release window")
-    idle = pulses.value_at(time, node, idle_until)
-    charge = 0.0
+    if vdd <= 0 or not 0 < split < window:
+        raise ValueError("the supply must be positive and the split inside the window")
+    count_rise = _edge(time, count, vdd, True)
+    count_fall = _edge(time, count, vdd, False, count_rise)
+    if count_fall + window > time[-1]:
+        raise ValueError("the record ends inside the release window")
+    charges = [0.0, 0.0]
     for index in range(1, len(time)):
-        start = max(time[index - 1], q_fall)
-        end = min(time[index], q_fall + window)
-        if end <= start:
-            continue
-        middle = 0.5 * (start + end)
-        share = (middle - time[index - 1]) / (time[index] - time[index - 1])
-        current = node[index - 1] + share * (node[index] - node[index - 1]) - idle
-        charge += current * (end - start)
-    return -charge
+        for part, (start, end) in enumerate(((0.0, split), (split, window))):
+            low = max(time[index - 1], count_fall + start)
+            high = min(time[index], count_fall + end)
+            if high <= low:
+                continue
+            share = (0.5 * (low + high) - time[index - 1]) / (time[index] - time[index - 1])
+            shortfall = (nominal[index - 1] - wire[index - 1]
+                         + share * (nominal[index] - wire[index] - nominal[index - 1] + wire[index - 1]))
+            charges[part] += shortfall * (high - low)
+    return charges[0], charges[1]
 
 
 # ---------------------------------------------------------------------------

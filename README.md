@@ -21,8 +21,8 @@ quiet until its front end has settled.
 ![Block diagram](doc/img/blocks.png)
 
 Each analog leaf is an xschem schematic in xschem/; spice/nwr_top.spice
-places them. The amplifier, servo and comparator are also drawn, each by
-one Magic Tcl script in layout/. The register block nwr_regs
+places them. Every analog leaf is also drawn, each by one Magic Tcl script
+in layout/. The register block nwr_regs
 (rtl/nwr_regs.sv) holds the codes behind a serial port and counts the count
 pulses, and the real-number model model/nwr_model.sv describes the macro
 for system work. The bench nanowire (bench/snspd.spice) is bench code, not
@@ -30,68 +30,73 @@ part of the macro.
 
 ## 2 Results
 
-The rows of signoff/readout.toml run with the amplifier, servo and
-comparator from their extracted layouts (Magic, capacitance only) and the
-other leaves from their schematics, with the kit's junction areas and
-estimated wire loads for the routing between cells. The figures below come
-from one `signoff run` on each configuration in a clean clone of this
-revision. The table gives the value at each corner, or a range where the
-row runs at several codes or samples; specification rows come first. The
-source column names the netlist: E for the extracted core with the other
-leaves on the schematic, S for the schematic alone, M for the real-number
-model and R for the register block.
+The rows of signoff/readout.toml run with every analog leaf from its
+extracted layout (Magic, capacitance only) and estimated wire loads for
+the routing between the leaves. The figures below come from one
+`signoff run` of each configuration at this revision. The table gives the
+value at each corner, or a range where the row runs at several codes or
+samples; specification rows come first. The source column names the
+netlist: E for the extracted leaves, M for the real-number model and R for
+the register block.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_m40c | ff_1v32_85c | Src |
 |---|---|---|---|---|---|
 | counting (10 photons at 20 MHz) | 10 counts | 10 | 10 | 10 | E |
 | counting_no_latch | 0 | 0 | 0 | 0 | E |
 | rearm_count | 2 | 2 | 2 | 2 | E |
-| rearm_pulse | at least 0.8 | 1.002 | 1.004 | 1.000 | E |
-| quench_resistance, code 32 | at most 500 ohm | 152 | 169 | 161 | S |
-| offset_sigma, 40 samples | at most 6 mV | | 5.27 | | E |
-| threshold_noise, 40 samples | at least 10 | | 27.9 to 39.9 | | E |
-| threshold_pulse, 40 samples | at most 0.7 | | 0.231 to 0.301 | | E |
-| jitter (estimate from .noise) | at most 20 ps | 14.0 | 14.9 | 14.7 | E |
-| bias_accuracy, 15 uA code, 3 sigma of 40 | 14.1 to 15.9 uA | | 14.3 to 15.7 over the corners | | S |
-| stability, Miller 0 to 3 | at least 55 deg | 101 to 111 | 121 to 134 | 91 to 100 | E |
-| power, 10 MHz counts | at most 60 uW | 59.28 | | | E |
+| rearm_pulse | at least 0.8 | 0.996 | 1.002 | 1.001 | E |
+| quench_resistance, code 32 | at most 500 ohm | 152 | 169 | 161 | E |
+| offset_sigma, 40 samples | at most 6 mV | | 3.23 | | E |
+| threshold_noise, 40 samples | at least 10 | | 40.4 to 49.9 | | E |
+| threshold_pulse, 40 samples | at most 0.7 | | 0.222 to 0.261 | | E |
+| jitter (estimate from .noise) | at most 20 ps | 13.62 | 13.62 | 15.88 | E |
+| bias_accuracy, 15 uA code, 3 sigma of 40 | 14.1 to 15.9 uA | 14.51 to 15.50 | 14.39 to 15.55 | 14.72 to 15.60 | E |
+| stability, Miller 0 to 3 | at least 55 deg | 100 to 111 | 120 to 133 | 90 to 100 | E |
+| power, 10 MHz counts | at most 60 uW | 51.90 | | | E |
 | startup_spurious, startup_detect | 0 and 1 | 0, 1 | 0, 1 | 0, 1 | E |
-| model_agreement | at most 10 % | 0.74 | 1.42 | 2.82 | M |
+| model_agreement | at most 10 % | 0.53 | 2.74 | 0.90 | M |
 | logic_bench, logic_reset | 0 and 0 | 0, 0 | | | R |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 0.314 / 0.101 | | | R |
 | flow_routing | 0 | 0 | | | R |
 | stretch_33mhz (stretch) | 10 counts | 10 | 10 | 10 | E |
 | stretch_afterpulse (stretch) | 0 | 0 | 0 | 0 | E |
-| bias_supply_offset, vdd_bias = vdd -/+ 0.1 V | 14.1 to 15.9 uA | | 14.5 to 15.6 over the corners | | S |
+| bias_supply_offset, vdd_bias = vdd -/+ 0.1 V | 14.1 to 15.9 uA | 14.50 to 15.51 | | | E |
+| power_margin | at most 54 uW | 51.90 | | | E |
+| jitter_margin | at most 17 ps | 13.62 | 13.62 | 15.88 | E |
 | review_codes_counts, quench 1 to 127, bias 20 and 30 | 3 counts | 3 | 3 | 3 | E |
-| review_codes_peak_wire | at most 22 uA | | 10 to 17.9 over the corners | | E |
-| review_local_q, Miller 0 to 3 | at most 1 | 0.74 to 0.82 | 0.82 to 0.86 | 0.73 to 0.87 | E |
-| review_amp_pole | at least 20 MHz | 145 | 105 | 214 | E |
-| holdoff_window, code 2 | 17 to 23 ns | 19.9 | 19.3 | 21.1 | S |
-| blanking_window | 6 to 10 ns | 8.1 | 9.2 | 7.5 | S |
-| steering_window | 3 to 5 ns | 4.0 | 4.6 | 3.6 | S |
-| model_holdoff, code 2 | 17 to 23 ns | 20.2 | 21.5 | 19.1 | M |
+| review_codes_peak_wire | at most 22 uA | 10.1 to 16.0 | 10.1 to 15.8 | 10.2 to 16.9 | E |
+| review_local_q, Miller 0 to 3 | at most 1 | 0.78 to 0.88 | 0.82 to 0.87 | 0.75 to 0.94 | E |
+| review_amp_pole | at least 20 MHz | 141 | 101 | 207 | E |
+| holdoff_window, code 2 | 17 to 23 ns | 20.02 | 20.51 | 20.51 | E |
+| blanking_window | 6 to 10 ns | 8.09 | 8.83 | 7.71 | E |
+| steering_window | 3 to 5 ns | 4.03 | 4.69 | 3.70 | E |
+| model_holdoff, code 2 | 17 to 23 ns | 19.1 | 18.8 | 20.0 | M |
 
 Every photon bench also prints ready (rdy high and the wire at its code
 current before the first photon), and it is 1 at every corner, code and
-sample. The power row has 0.72 uW
-of margin.
+sample. The offset bench over 200 samples at ss (make offset-200) gives a
+sigma of 3.41 mV, and the power by leaf at tt is in the datasheet
+(make power-leaves).
 
-signoff/core.toml passes DRC and LVS for the three drawn cells and its own
-rows on them (output pole, servo phase margin, comparator offset sigma of
-40 samples at ss), and its planted layout fault is caught by LVS.
-signoff/crossings.toml runs the shortest bench of every block at five
-corner crossings on the schematic. Counting, re-arm and the ramped
-start-up pass at every crossing, and the hold-off at code 2 lies between
-18.1 ns and 21.1 ns. Four planted faults are caught, two in circuits (one
-moves the model's hold-off), one in the layout and one in the logic. The
-count-rate maps (make maps) and their transistor spot checks are recorded
-in results/maps. The spot checks where the model and the transistors
-disagree (2 of 16, at hold-off code 0) are on the pending list.
+signoff/core.toml passes DRC and LVS for all eight leaves and runs a row
+on each extracted leaf alone at eight corners and supply pairings (among
+them the DAC's 15 uA code over 40 mismatch samples, the quench resistance
+at code 127, the threshold step, the hold-off window and the latch's set
+delay); its planted layout fault is caught by LVS. signoff/crossings.toml
+runs the shortest benches at eleven corner crossings, skewed corners and
+supply pairings on the schematic, with the latch, the timer and the input
+from their layouts: the hold-off at code 2 at all eleven, counting at two
+crossings and one pairing, and the DAC's 15 uA code at the three pairings
+of vdd and vdd_bias 0.24 V apart. Four planted faults are caught, two in
+circuits (one moves the model's hold-off), one in the layout and one in
+the logic. The count-rate maps (make maps) and their transistor spot
+checks are recorded in results/maps; the model and the transistors
+disagree at 3 of 17 spot checks, all at hold-off code 0, and these are on
+the pending list.
 
 ![Counting bench at tt, first photon](doc/img/counting_tt.png)
 
-![Drawn core: amplifier, servo, comparator](doc/img/core_layout.png)
+![Drawn leaves](doc/img/leaves_layout.png)
 
 ## 3 Building and testing
 
@@ -102,7 +107,7 @@ with the klayout module and the sign-off command `signoff`, which the
 project uses as its sign-off tool. On a fresh machine:
 
 ```
-make        # netlists and core layouts, then the counting bench at the typical corner
+make        # netlists and leaf layouts, then the counting bench at the typical corner
 make test   # pytest, then signoff run on each configuration in signoff/
 ```
 
@@ -114,13 +119,15 @@ Other targets are listed in the following table.
 
 | Target | Does |
 |---|---|
-| make layout | the core's GDS in build/layout |
+| make layout | every leaf's GDS in build/layout |
 | make model | the model bench at the typical corner |
 | make rtl-test | the logic testbenches in Icarus |
 | make flow | nwr_regs through the stock OpenROAD flow, in build/flow |
-| make maps | the count-rate maps and their spot checks into results/maps (about 46 minutes) |
+| make maps | the count-rate maps and their spot checks into results/maps (about 75 minutes) |
 | make map-bias, map-quench, map-holdoff | one map, from the model only |
 | make headroom | every current source and cascode's margin above saturation at ss |
+| make offset-200 | the offset bench over 200 samples at ss, into results/offset |
+| make power-leaves | the power of each leaf at tt with 10 MHz counts, into results/power |
 | make review | the design-review benches at their codes and corners |
 | make plots | the plots in doc/img (needs matplotlib and KLayout) |
 
