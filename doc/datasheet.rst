@@ -55,7 +55,8 @@ count             output     high from detection to the end of the hold-off
 bias5..bias0      input      DAC code, 0.5 uA a step                         20 (10 uA)
 quench6..quench0  input      quench switch bits, binary weighted             32
 miller1..miller0  input      servo Miller capacitor code                     1
-holdoff2..0       input      hold-off code, about 60 ns/(code+1)             2 (20 ns)
+holdoff2..0       input      hold-off code, about 60 ns/(code+1) up to       2 (20 ns)
+                             code 3, shorter from code 4
 ================  =========  ==============================================  ==========
 
 vdd_bias may sit anywhere in its range whatever vdd is, because each code
@@ -88,8 +89,11 @@ Bits     Field
 
 A write takes effect when csn rises, and only if exactly 24 rising edges of
 sclk came while csn was low. A shorter or longer frame leaves every code
-unchanged. miso is low during the command bits and after reset. The
-registers are listed in the following table.
+unchanged. A bias write fires a biased wire, and near the top codes the
+wire fires again at each re-arm until the code current settles. Counts
+across a bias write, and until its current settles, are not photons. miso
+is low during the command bits and after reset. The registers are listed
+in the following table.
 
 =======  ========  =====  =====  ===========================================
 Address  Register  Bits   Reset  Access
@@ -147,7 +151,11 @@ and threshold move against the trip point of the timer's inverter at the
 skewed corners. Over tt, ss, ff, sf at 1.08 V and 85 C, fs at 1.32 V and
 -40 C and the three supply pairings of signoff/core.toml the hold-off at
 code 2 lies between 18.47 ns and 21.33 ns (timing bench, extracted latch
-and timer). The dead time stays well under the
+and timer). At code 3 it is 14.42 ns at tt (timing bench, extracted
+latch and timer, run at tt only), within a tenth of 60 ns/(code+1). Part
+of each hold-off does not scale with the code, so from code 4 up the
+hold-off is shorter than 60 ns/(code+1); codes 4 to 7 have no run of
+their own through the transistors. The dead time stays well under the
 40 ns of the re-arm case and the 50 ns of the 20 MHz train at every corner. A photon that arrives during the
 hold-off, after the steering window, is absorbed by a wire that carries its
 bias under the closed switch, and the shunt alone cannot heal it. In the
@@ -163,7 +171,10 @@ rdy holds the latch reset, blank high and steer high from the supply ramp
 until a starved timer has outlasted the servo's settling, from 62 us to
 103 us after the ramp over the corner crossings (bias_rdy bench,
 schematic). A photon during the hold finds the wire unbiased and is not
-counted, and rdy stays low for good while iref is open.
+counted. With iref open the hold is not kept: leakage still charges the
+power-on timer, so rdy can rise after some milliseconds on an unbiased
+front end. The startup_open bench covers only the 40 us after the ramp,
+in which count stays low (row review_open_iref_count).
 
 5 Characteristics
 =================
@@ -291,7 +302,7 @@ close to the 30 ns period of 33 MHz, so at 33 MHz counting is full only
 from bias code 26 at tt, 24 at ss and 43 at ff, and from quench code 3
 upward it loses up to one photon in five (at tt 26.7 MHz of 33.3 MHz at
 code 127, 9 of 10 in the transistors' spot check). At 33 MHz hold-off
-code 3 (about 15 ns) is the setting: the hold-off map counts in full from
+code 3 (section 4.2) is the setting: the hold-off map counts in full from
 code 3 at 33 MHz, and from code 1 at 20 MHz. At 50 MHz counting is short
 of full at every hold-off code but code 7 at tt. Hold-off code 0 (about
 60 ns) is longer than the 50 ns period, so photons arrive during the hold

@@ -74,11 +74,11 @@ The findings of the first review are listed in the following table.
        during power-up; with iref open count stays high.
      - high
      - rdy holds the latch reset and steer and blank high until a starved
-       timer outlasts the servo; vservo starts low; rdy stays low with
-       iref open.
+       timer outlasts the servo; vservo starts low; with iref open count
+       stays low through the 40 us after the ramp that the bench covers.
      - rows startup_spurious, review_startup_spurious (ramps of 1 us and
        100 us, Miller codes 0 and 3, ss and ff) and review_open_iref_count
-     - met: no spurious count at any ramp, code and corner; count low with iref open
+     - met: no spurious count at any ramp, code and corner; count low with iref open for 40 us after the ramp, the length of the bench; the hold is not kept beyond it (datasheet, section 4.3)
    * - R6
      - A wire that latches while detection is not armed is never quenched.
      - high
